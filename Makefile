@@ -1,0 +1,34 @@
+# reuprim
+
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CONFIGS = signoff/primitives.toml
+
+export PDK_ROOT
+
+.PHONY: all primitives test pytest signoff clean
+
+all: primitives
+
+# Build every primitive instance into build/
+primitives:
+	@mkdir -p build
+	@$(MAGIC) primitives/build.tcl > build/primitives.log 2>&1; status=$$?; \
+	    grep '^build:' build/primitives.log; \
+	    if [ $$status -ne 0 ]; then tail -n 20 build/primitives.log; exit 1; fi
+
+test: primitives pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -v tests
+
+# Run every configuration, and fail if any of them fails
+signoff:
+	@status=0; for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; \
+	    signoff run $$config || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,78 @@
+# Batch build of named instances
+
+namespace eval reuprim {}
+
+proc reuprim::name_number {value} {
+    return [string map {. p - m} [format %g $value]]
+}
+
+# Instance name made from the parameters that set the layout
+proc reuprim::instance_name {generator parameters} {
+    switch -- $generator {
+        ccpair {
+            set name [format "ccpair_%s_w%s_l%s_f%s_r%s" [dict get $parameters type] \
+                [name_number [dict get $parameters w]] [name_number [dict get $parameters l]] \
+                [dict get $parameters nf] [dict get $parameters rows]]
+            if {[dict get $parameters ring] != 0.5} {
+                append name _g[name_number [dict get $parameters ring]]
+            }
+            return $name
+        }
+        ring {
+            lassign [dict get $parameters box] x1 y1 x2 y2
+            return [format "ring_%s_w%s_%sx%s" [dict get $parameters tap] \
+                [name_number [dict get $parameters width]] \
+                [name_number [expr {$x2 - $x1}]] [name_number [expr {$y2 - $y1}]]]
+        }
+    }
+    error "no naming rule for generator \"$generator\""
+}
+
+# Check, draw and write one instance as .mag, .gds and .spice
+#
+# gencell only prints an error from _check and draws anyway, so the check
+# runs here first and stops the build before anything is drawn.  The cell is
+# named after the sweep and not by gencell's hash, which can give two
+# parameter sets one name.
+proc reuprim::build_instance {name generator parameters folder} {
+    if {[info commands ::reuprim::${generator}_check] eq ""} {
+        error "$name: no generator \"$generator\""
+    }
+    if {[catch {${generator}_check $parameters} message]} {
+        error "$name: $message"
+    }
+    set expected [instance_name $generator $parameters]
+    if {$name ne $expected} {
+        error "$name: the parameters make the name \"$expected\""
+    }
+    if {[cellname list exists $name] != 0} {
+        error "$name: the cell exists already"
+    }
+
+    variable netlist_dir
+    foreach kind {mag gds spice} {
+        file mkdir [file join $folder $kind]
+    }
+    set netlist_dir [file join $folder spice]
+
+    cellname create $name
+    load $name
+    if {[cellname list self] ne $name} {
+        error "$name: Magic did not open the new cell"
+    }
+    if {[catch {${generator}_draw $parameters} message]} {
+        file delete -force [file join $netlist_dir $name.spice]
+        error "$name: $message"
+    }
+    property library reuprim
+    property gencell $generator
+    property parameters $parameters
+
+    # Save from inside the folder, because a path given to save renames the cell
+    set here [pwd]
+    cd [file join $folder mag]
+    save $name
+    cd $here
+    gds write [file join $folder gds $name.gds]
+    return $name
+}

@@ -1,0 +1,44 @@
+# Parameter checks shared by the generators
+
+namespace eval reuprim {}
+
+proc reuprim::check_keys {generator parameters required} {
+    foreach key $required {
+        if {![dict exists $parameters $key]} {
+            error "$generator: missing parameter $key"
+        }
+    }
+}
+
+proc reuprim::check_choice {generator parameters key choices} {
+    set value [dict get $parameters $key]
+    if {[lsearch -exact $choices $value] < 0} {
+        error "$generator: parameter $key must be one of [join $choices {, }], not \"$value\""
+    }
+}
+
+proc reuprim::check_length {generator parameters key minimum step} {
+    set value [dict get $parameters $key]
+    if {![string is double -strict $value]} {
+        error "$generator: parameter $key must be a length in um, not \"$value\""
+    }
+    if {$value < $minimum - 1e-9} {
+        error "$generator: parameter $key = $value um is below the minimum of $minimum um"
+    }
+    if {![on_grid $value $step]} {
+        error "$generator: parameter $key = $value um is not a multiple of $step um"
+    }
+}
+
+# Lengths from a SPICE line (3u, 500n) to um
+proc reuprim::convert_lengths {parameters keys} {
+    foreach key $keys {
+        if {![dict exists $parameters $key]} continue
+        set value [string tolower [dict get $parameters $key]]
+        if {[regexp {^([-+0-9.e]+)(u|n|m)?$} $value all number unit]} {
+            set scale [dict get {u 1 n 0.001 m 1000 {} 1} $unit]
+            dict set parameters $key [format %g [expr {$number * $scale}]]
+        }
+    }
+    return $parameters
+}

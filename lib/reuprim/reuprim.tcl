@@ -1,0 +1,11 @@
+# reuprim package
+
+namespace eval reuprim {
+    variable home [file dirname [file normalize [info script]]]
+}
+
+foreach part {rules geometry checks netlist paint build ring ccpair} {
+    source [file join $reuprim::home $part.tcl]
+}
+
+package provide reuprim 0.1

@@ -1,0 +1,6 @@
+# Pair without a length
+
+set instances {
+    ccpair_n_w1p5_l0p5_f2_r2 ccpair {type n w 1.5 l 0.5 nf 2 rows 2 ring 0.5}
+    ccpair_n_w1p5_l0p5_f2_r2b ccpair {type n w 1.5 nf 2 rows 2 ring 0.5}
+}

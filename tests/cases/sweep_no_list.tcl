@@ -1,0 +1,3 @@
+# Sweep that sets no instances
+
+set entries {}

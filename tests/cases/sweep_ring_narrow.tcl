@@ -1,0 +1,6 @@
+# Ring narrower than its contacts
+
+set instances {
+    ccpair_n_w1p5_l0p5_f2_r2 ccpair {type n w 1.5 l 0.5 nf 2 rows 2 ring 0.5}
+    ring_p_w0p3_6x4 ring {tap p width 0.3 box {0 0 6 4}}
+}

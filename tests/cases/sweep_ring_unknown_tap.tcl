@@ -1,0 +1,6 @@
+# Ring of an unknown tap type
+
+set instances {
+    ccpair_n_w1p5_l0p5_f2_r2 ccpair {type n w 1.5 l 0.5 nf 2 rows 2 ring 0.5}
+    ring_x_w0p5_6x4 ring {tap x width 0.5 box {0 0 6 4}}
+}

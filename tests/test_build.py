@@ -1,0 +1,119 @@
+"""Batch build of the primitive instances, good and bad sweeps."""
+
+import pathlib
+
+import pytest
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+GOOD = "ccpair_n_w1p5_l0p5_f2_r2"
+
+BAD = [
+    ("sweep_narrow.tcl", "ccpair_n_w0p3_l0p5_f2_r2", "parameter w = 0.3 um is below the minimum of 0.42 um"),
+    ("sweep_short.tcl", "ccpair_n_w1p5_l0p1_f2_r2", "parameter l = 0.1 um is below the minimum of 0.15 um"),
+    ("sweep_odd_fingers.tcl", "ccpair_n_w1p5_l0p5_f3_r2", "parameter nf must be an even number"),
+    ("sweep_unknown_type.tcl", "ccpair_x_w1p5_l0p5_f2_r2", "parameter type must be one of n, p"),
+    ("sweep_missing_length.tcl", "ccpair_n_w1p5_l0p5_f2_r2b", "missing parameter l"),
+    ("sweep_three_rows.tcl", "ccpair_n_w1p5_l0p5_f2_r3", "parameter rows must be one of 1, 2"),
+    ("sweep_off_grid.tcl", "ccpair_n_w1p505_l0p5_f2_r2", "parameter w = 1.505 um is not a multiple of 0.01 um"),
+    ("sweep_ring_narrow.tcl", "ring_p_w0p3_6x4", "parameter width = 0.3 um is below the minimum of 0.41 um"),
+    ("sweep_ring_unknown_tap.tcl", "ring_x_w0p5_6x4", "parameter tap must be one of p, n"),
+    ("sweep_ring_bad_box.tcl", "ring_p_w0p5_6x4", "parameter box must be four numbers"),
+    ("sweep_wrong_name.tcl", "ccpair_n_w2_l0p5_f2_r2", 'the parameters make the name "ccpair_n_w1p5_l0p5_f2_r1"'),
+    ("sweep_unknown_generator.tcl", "mirror_n_w1_l1", 'no generator "mirror"'),
+]
+
+
+def written(folder, name):
+    return [path for path in (folder / kind / f"{name}.{kind}" for kind in ("mag", "gds", "spice"))
+            if path.exists()]
+
+
+def test_good_sweep_writes_every_view(build):
+    result, folder = build(CASES / "sweep_good.tcl")
+    print(result.out)
+    assert result.code == 0, result.err
+    for name in (GOOD, "ring_n_w0p5_6x4"):
+        assert len(written(folder, name)) == 3
+
+
+@pytest.mark.parametrize("case, name, message", BAD, ids=[case[0] for case in BAD])
+def test_bad_parameter_stops_before_drawing(build, case, name, message):
+    result, folder = build(CASES / case)
+    print(result.err)
+    assert result.code == 1
+    assert f"build: {name}: " in result.err
+    assert message in result.err
+    assert written(folder, name) == []
+    assert len(written(folder, GOOD)) == 3
+
+
+@pytest.mark.parametrize("case, message", [
+    ("sweep_garbled.tcl", "must list name, generator and parameters"),
+    ("sweep_no_list.tcl", "cannot read the sweep"),
+    ("no_such_sweep.tcl", "cannot read the sweep"),
+])
+def test_unreadable_sweep_fails(build, case, message):
+    result, folder = build(CASES / case)
+    assert result.code == 1
+    assert message in result.err
+    assert not folder.exists() or list(folder.rglob("*.mag")) == []
+
+
+def test_reference_netlist_of_the_pair(build):
+    result, folder = build(CASES / "sweep_good.tcl")
+    assert result.code == 0, result.err
+    lines = (folder / "spice" / f"{GOOD}.spice").read_text().splitlines()
+    assert lines[1] == f".subckt {GOOD} D1 D2 G1 G2 S B"
+    devices = [line.split() for line in lines if line.startswith("X")]
+    active = [device for device in devices if not device[0].startswith("XDUM")]
+    dummies = [device for device in devices if device[0].startswith("XDUM")]
+    assert sorted(device[1:5] for device in active) == sorted(
+        [["D1", "G1", "S", "B"]] * 2 + [["D2", "G2", "S", "B"]] * 2)
+    assert sorted(device[1:5] for device in dummies) == sorted(
+        [["D1", "B", "D1", "B"], ["D1", "B", "D1", "B"], ["D2", "B", "D2", "B"], ["D2", "B", "D2", "B"]])
+    assert all(device[5:] == ["sky130_fd_pr__nfet_01v8", "w=1.5", "l=0.5"] for device in devices)
+
+
+def test_ring_netlist_has_only_its_port(build):
+    result, folder = build(CASES / "sweep_good.tcl")
+    assert result.code == 0, result.err
+    text = (folder / "spice" / "ring_n_w0p5_6x4.spice").read_text()
+    assert ".subckt ring_n_w0p5_6x4 B" in text
+    assert "\nX" not in text
+
+
+def test_cell_keeps_its_gencell_properties(build, magic):
+    result, folder = build(CASES / "sweep_good.tcl")
+    assert result.code == 0, result.err
+    probe = magic(f"""
+        cd {folder / 'mag'}
+        load {GOOD}
+        puts "library=[cellname list property {GOOD} library]"
+        puts "gencell=[cellname list property {GOOD} gencell]"
+        puts "parameters=[cellname list property {GOOD} parameters]"
+    """)
+    assert "library=reuprim" in probe.out
+    assert "gencell=ccpair" in probe.out
+    assert "parameters=type n w 1.5 l 0.5 nf 2 rows 2 ring 0.5" in probe.out
+
+
+def test_gencell_makes_a_cell_and_its_netlist(magic, tmp_path):
+    result = magic(f"""
+        set reuprim::netlist_dir {tmp_path}
+        set name [magic::gencell_makecell reuprim::ccpair type p w 1.5 l 0.5 nf 2 rows 1 ring 0.5]
+        puts "made=$name"
+        puts "parameters=[cellname list property $name parameters]"
+    """)
+    made = [line.split("=", 1)[1] for line in result.out.splitlines() if line.startswith("made=")]
+    assert made, result.out + result.err
+    assert (tmp_path / f"{made[0]}.spice").exists()
+    assert "parameters=type p w 1.5 l 0.5 nf 2 rows 1 ring 0.5" in result.out
+
+
+def test_gencell_check_names_the_bad_parameter(magic):
+    result = magic("""
+        if {[catch {reuprim::ccpair_check {type n w 0.2 l 1 nf 4 rows 2 ring 0.5}} message]} {
+            puts "error=$message"
+        }
+    """)
+    assert "error=ccpair: parameter w = 0.2 um is below the minimum of 0.42 um" in result.out

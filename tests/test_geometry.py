@@ -1,0 +1,124 @@
+"""Placement and shapes of the generators, without Magic."""
+
+import itertools
+
+import pytest
+
+
+def values(result):
+    assert result.code == 0, result.err
+    return dict(line.split("=", 1) for line in result.out.splitlines() if "=" in line)
+
+
+@pytest.mark.parametrize("fingers, rows", list(itertools.product([2, 4, 6, 8], [1, 2])))
+def test_pattern_is_common_centroid(tcl, fingers, rows):
+    result = values(tcl(f"""
+        set pattern [reuprim::ccpair_pattern {fingers} {rows}]
+        puts "pattern=$pattern"
+        puts "centroids=[reuprim::centroids $pattern]"
+        foreach row $pattern {{ reuprim::row_nets $row }}
+    """))
+    pattern = result["pattern"]
+    assert pattern.count("A") == pattern.count("B") == fingers
+    centroids = result["centroids"].replace("{", "").replace("}", "").split()
+    assert centroids[1:3] == centroids[4:6]
+
+
+def test_centroids_tell_unequal_sides_apart(tcl):
+    result = values(tcl("""
+        puts "ab=[reuprim::centroids {{A B}}]"
+        puts "ba=[reuprim::centroids {{B A}}]"
+        puts "rows=[reuprim::centroids {{A A} {B B}}]"
+    """))
+    assert result["ab"] == "A {0.0 0.0} B {1.0 0.0}"
+    assert result["ba"] == "A {1.0 0.0} B {0.0 0.0}"
+    assert result["rows"] == "A {0.5 0.0} B {0.5 1.0}"
+
+
+def test_row_nets_share_source_and_drains(tcl):
+    result = values(tcl("""
+        puts "one=[reuprim::row_nets {A B B A}]"
+        puts "two=[reuprim::row_nets {B A A B}]"
+    """))
+    assert result["one"] == "D1 S D2 S D1"
+    assert result["two"] == "D2 S D1 S D2"
+
+
+def test_row_nets_refuse_a_drain_across_sides(tcl):
+    result = tcl("reuprim::row_nets {A B A B}")
+    assert result.code != 0
+    assert "would share a drain across sides" in result.err
+
+
+@pytest.mark.parametrize("parameters", [
+    "type n w 3 l 1 nf 4 rows 2 ring 0.5",
+    "type p w 1.5 l 0.15 nf 2 rows 1 ring 0.5",
+])
+def test_pair_devices_match_the_parameters(tcl, parameters):
+    result = values(tcl(f"""
+        set layout [reuprim::ccpair_layout {{{parameters}}}]
+        foreach device [dict get $layout devices] {{ puts "[lindex $device 0]=[lrange $device 1 end]" }}
+    """))
+    settings = dict(zip(parameters.split()[::2], parameters.split()[1::2]))
+    model = "sky130_fd_pr__nfet_01v8" if settings["type"] == "n" else "sky130_fd_pr__pfet_01v8"
+    fingers, rows = int(settings["nf"]), int(settings["rows"])
+    active = {name: device for name, device in result.items() if not name.startswith("XDUM")}
+    dummies = {name: device for name, device in result.items() if name.startswith("XDUM")}
+    assert len(active) == 2 * fingers
+    assert len(dummies) == 2 * rows
+    for name, device in active.items():
+        side = name[1]
+        assert device.split() == [f"D{'1' if side == 'A' else '2'}", f"G{'1' if side == 'A' else '2'}",
+                                  "S", "B", model, settings["w"], settings["l"]]
+    for device in dummies.values():
+        drain, gate, source, body = device.split()[:4]
+        assert drain == source and gate == body == "B"
+
+
+def test_ring_frame_is_closed(tcl):
+    result = values(tcl("""
+        set shapes [reuprim::ring_shapes p 0.5 {0 0 6 4}]
+        set area 0.0
+        foreach shape $shapes {
+            lassign $shape layer x1 y1 x2 y2
+            if {$layer eq "psd"} { set area [expr {$area + ($x2 - $x1) * ($y2 - $y1)}] }
+        }
+        puts "area=$area"
+        puts "box=[reuprim::bbox [lsearch -all -inline -index 0 $shapes psd]]"
+    """))
+    assert abs(float(result["area"]) - (7.0 * 5.0 - 6.0 * 4.0)) < 1e-9
+    assert [float(value) for value in result["box"].split()] == [-0.5, -0.5, 6.5, 4.5]
+
+
+def test_n_ring_sits_in_its_well(tcl):
+    result = values(tcl("""
+        set shapes [reuprim::ring_shapes n 0.5 {0 0 6 4}]
+        puts "well=[lsearch -all -inline -index 0 $shapes nwell]"
+        puts "taps=[llength [lsearch -all -inline -index 0 $shapes nsd]]"
+    """))
+    assert result["well"] == "{nwell -0.680 -0.680 6.680 4.680}"
+    assert result["taps"] == "4"
+
+
+def test_ring_refuses_an_unknown_tap(tcl):
+    result = tcl("reuprim::ring_shapes x 0.5 {0 0 6 4}")
+    assert result.code != 0
+    assert 'unknown tap type "x"' in result.err
+
+
+def test_instance_names(tcl):
+    result = values(tcl("""
+        puts "pair=[reuprim::instance_name ccpair {type n w 1.5 l 0.15 nf 4 rows 2 ring 0.5}]"
+        puts "wide=[reuprim::instance_name ccpair {type p w 3 l 1 nf 2 rows 1 ring 0.8}]"
+        puts "ring=[reuprim::instance_name ring {tap n width 0.5 box {0 0 6 4}}]"
+    """))
+    assert result["pair"] == "ccpair_n_w1p5_l0p15_f4_r2"
+    assert result["wide"] == "ccpair_p_w3_l1_f2_r1_g0p8"
+    assert result["ring"] == "ring_n_w0p5_6x4"
+
+
+def test_spice_lengths_convert_to_um(tcl):
+    result = values(tcl("""
+        puts "pair=[reuprim::ccpair_convert {w 3u l 500n nf 4}]"
+    """))
+    assert result["pair"] == "w 3 l 0.5 nf 4"

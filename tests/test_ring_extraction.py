@@ -1,0 +1,37 @@
+"""Stand-in for lvs on a ring alone, which signoff refuses for want of a device."""
+
+import pathlib
+import re
+
+import pytest
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+
+
+@pytest.mark.parametrize("name", ["ring_p_w0p5_6x4", "ring_n_w0p5_6x4"])
+def test_ring_extracts_to_one_net_and_no_device(build, magic, tmp_path, name):
+    result, folder = build(CASES / "sweep_good.tcl")
+    assert result.code == 0, result.err
+    extracted = magic(f"""
+        cd {folder / 'mag'}
+        load {name}
+        cd {tmp_path}
+        extract all
+        ext2spice lvs
+        ext2spice -o {tmp_path / 'extracted.spice'}
+    """)
+    ext = (tmp_path / f"{name}.ext").read_text()
+    nets = re.findall(r'^(?:node|substrate) "([^"]+)"', ext, re.MULTILINE)
+    ports = re.findall(r'^port "([^"]+)"', ext, re.MULTILINE)
+    devices = re.findall(r"^device ", ext, re.MULTILINE)
+    print(f"{name}: nets {nets}, ports {ports}, devices {len(devices)}")
+    assert ports == ["B"]
+    assert "B" in nets
+    assert [net for net in nets if net not in ("B", "VSUBS")] == []
+    assert devices == []
+
+    reference = (folder / "spice" / f"{name}.spice").read_text()
+    netlist = (tmp_path / "extracted.spice").read_text()
+    assert f".subckt {name} B\n" in reference
+    assert f".subckt {name} B\n" in netlist
+    assert not re.search(r"^[XMRC]", netlist, re.MULTILINE), extracted.out
