@@ -117,3 +117,27 @@ def test_gencell_check_names_the_bad_parameter(magic):
         }
     """)
     assert "error=ccpair: parameter w = 0.2 um is below the minimum of 0.42 um" in result.out
+
+
+def test_ring_encloses_a_named_cell(magic, tmp_path):
+    result = magic(f"""
+        set reuprim::netlist_dir {tmp_path}
+        cellname create core
+        load core
+        box values 1um 1um 3um 2um
+        paint m1
+        cellname create guard
+        load guard
+        reuprim::ring_check {{tap n width 0.5 cell core clearance 0.5}}
+        reuprim::ring_draw {{tap n width 0.5 cell core clearance 0.5}}
+        units microns
+        select top cell
+        puts "guard=[box values]"
+        if {{[catch {{reuprim::ring_draw {{tap n width 0.5 cell nothing clearance 0.5}}}} message]}} {{
+            puts "error=$message"
+        }}
+    """)
+    guard = [line.split("=", 1)[1].split() for line in result.out.splitlines() if line.startswith("guard=")]
+    assert guard, result.out + result.err
+    assert [float(value) for value in guard[0]] == [-0.18, -0.18, 4.18, 3.18]
+    assert 'error=ring: parameter cell names "nothing", which is not loaded' in result.out

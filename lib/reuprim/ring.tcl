@@ -19,11 +19,12 @@ proc reuprim::ring_dialog {parameters} {
 }
 
 proc reuprim::ring_check {parameters} {
-    check_keys ring $parameters {tap width box}
+    check_keys ring $parameters {tap width}
     check_choice ring $parameters tap {p n}
     check_length ring $parameters width [rule ring_min_width] 0.01
     set cell [expr {[dict exists $parameters cell] ? [dict get $parameters cell] : ""}]
     if {$cell eq ""} {
+        check_keys ring $parameters {box}
         set box [dict get $parameters box]
         if {[llength $box] != 4} {
             error "ring: parameter box must be four numbers x1 y1 x2 y2, not \"$box\""
@@ -51,15 +52,18 @@ proc reuprim::ring_layout {parameters} {
         ports {B} devices {} box [grow $box $width]]
 }
 
-# Box of a cell, read by placing it for a moment
+# Box of a cell, read while it is the edit cell for a moment
 proc reuprim::cell_box {cell} {
     if {[cellname list exists $cell] == 0} {
         error "ring: parameter cell names \"$cell\", which is not loaded"
     }
-    set instance [getcell $cell]
-    set box [lmap value [box values] {expr {$value * [rule grid]}}]
-    select cell $instance
-    delete
+    set saved [units]
+    units microns
+    pushstack $cell
+    select top cell
+    set box [lmap value [box values] {snap $value}]
+    popstack
+    units {*}$saved
     return $box
 }
 

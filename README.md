@@ -1,0 +1,100 @@
+# reuprim
+
+reuprim is a library of matched layout primitives for the SKY130 1.8 V devices
+nfet_01v8, pfet_01v8 and cap_mim_m3_1. Each primitive is a Magic Tcl generator
+in the package `reuprim`. You give it a parameter dictionary, and it draws a
+matched structure with its dummies and guard ring, labels every port on metal
+and writes a reference SPICE subcircuit beside the layout. The library will be
+proved by a grounded, flux-controlled memristor-emulator synapse built only from
+these primitives.
+
+Release 0.1 is in progress. The tap guard ring and the common-centroid
+differential pair are built and signed off in drc, lvs and pex. What is still
+open is listed in `signoff/pending`.
+
+## What you need
+
+- Magic 8.3, netgen, ngspice 45 and KLayout on PATH
+- the sky130A PDK under `PDK_ROOT` (default `/opt/pdk`)
+- Python 3 with numpy and pytest
+- `signoff`, the project's sign-off command, on PATH
+
+Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A last
+line of `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | builds every primitive instance of `primitives/sweep.tcl` into `build/` as `.mag`, `.gds` and `.spice` |
+| `make test` | builds, runs the tests (`pytest`) and runs `signoff run` on every configuration in `signoff/` |
+
+CI runs `bash .ci/run`, which installs the packages it uses, checks the tools
+and calls `make test` with an empty HOME.
+
+## Placing a primitive in Magic
+
+Start Magic with the sky130A technology, load the package and call a generator
+through Magic's gencell interface:
+
+```tcl
+lappend auto_path /path/to/reuprim/lib
+package require reuprim
+magic::gencell reuprim::ccpair xpair1 type n w 3 l 1 nf 4 rows 2 ring 0.5
+```
+
+The cell keeps its parameters as a property, so you can change them later with
+`magic::gencell reuprim::ccpair xpair1 nf 2`, as with a device of the PDK. Each
+draw writes the cell's reference netlist to `$reuprim::netlist_dir` (the current
+folder unless you set it). Note that gencell only prints a parameter error and
+draws the cell anyway, so call `reuprim::ccpair_check` first where an error must
+stop you. The batch build (`primitives/build.tcl`) does this, and it names each
+cell after its parameters.
+
+### Common-centroid differential pair (`ccpair`)
+
+| Parameter | Meaning | Legal values |
+|---|---|---|
+| `type` | device | `n` (nfet_01v8) or `p` (pfet_01v8) |
+| `w` | width of one finger, um | at least 0.42, in steps of 0.01 |
+| `l` | gate length, um | at least 0.15, in steps of 0.01 |
+| `nf` | fingers per side | even, at least 2 |
+| `rows` | rows of fingers | 1 (A B B A along one row) or 2 (second row with the sides exchanged) |
+| `ring` | width of the guard ring, um | at least 0.41, in steps of 0.01 |
+
+One finger of each side shares a source diffusion, and these pairs of fingers
+alternate in direction along the row, so neighbours share a drain. A dummy
+finger sits at each row end, with its gate on the body and both diffusions on
+the drain beside it. The ports are `D1 D2 G1 G2 S B`, where `B` is the ring
+(p-tap ring in the substrate for `n`, n-tap ring in the n-well for `p`). Note
+that in one row both row ends are drains of side 1, so `D1` carries the
+dummies' junction and overlap capacitance. Use two rows where both drains must
+see the same load.
+
+### Tap guard ring (`ring`)
+
+| Parameter | Meaning | Legal values |
+|---|---|---|
+| `tap` | ring type | `p` (p-tap in the substrate) or `n` (n-tap in an n-well) |
+| `width` | ring width, um | at least 0.41, in steps of 0.01 |
+| `box` | inner edges of the ring, `x1 y1 x2 y2` in um | at least 0.5 um on each side |
+| `cell` | a loaded cell to enclose instead of `box` | |
+| `clearance` | space between that cell and the ring, um | at least 0.3 |
+
+The ring has li and met1 over its whole width and one port, `B`. An n-tap ring
+draws its n-well over everything inside it.
+
+A parameter that is missing or out of range stops the batch build with an error
+that names it, and no file of that cell is written.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `lib/reuprim` | the Tcl package: rules, geometry, painting, netlist writer, generators |
+| `primitives` | the sweep of instances and the batch build |
+| `benches/primitives` | ngspice testbenches of the primitives |
+| `signoff` | sign-off configurations, the locked limits and the pending list |
+| `tests` | pytest, with inputs in `tests/cases` |
+| `study` | runs behind the figures of the design review |
+| `doc` | user guide, CI cost and design review |
