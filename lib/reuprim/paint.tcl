@@ -17,6 +17,9 @@ proc reuprim::box_um {x1 y1 x2 y2} {
 proc reuprim::paint_layout {layout} {
     variable paint_order
     set shapes [dict get $layout shapes]
+
+    # Keep the caller's box, which gencell places the new instance at
+    pushbox
     foreach layer $paint_order {
         foreach shape $shapes {
             if {[lindex $shape 0] eq $layer} {
@@ -41,7 +44,7 @@ proc reuprim::paint_layout {layout} {
             port make [expr {$index + 1}]
         }
     }
-    box_um {*}[dict get $layout box]
+    popbox
 }
 
 # Port boxes for placing the cell in a larger layout
