@@ -7,7 +7,7 @@ CONFIGS = signoff/primitives.toml
 
 export PDK_ROOT
 
-.PHONY: all primitives test pytest signoff clean
+.PHONY: all primitives check-layout test pytest signoff clean
 
 all: primitives
 
@@ -18,7 +18,13 @@ primitives:
 	    grep '^build:' build/primitives.log; \
 	    if [ $$status -ne 0 ]; then tail -n 20 build/primitives.log; exit 1; fi
 
-test: primitives pytest signoff
+# Check rings and dummies of every built instance
+check-layout:
+	@$(MAGIC) checks/layout.tcl > build/layout.log 2>&1; status=$$?; \
+	    grep '^layout:' build/layout.log; \
+	    if [ $$status -ne 0 ]; then grep -v '^layout:' build/layout.log | tail -n 5; exit 1; fi
+
+test: primitives check-layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -v tests
