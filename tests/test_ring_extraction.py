@@ -2,15 +2,35 @@
 
 import pathlib
 import re
+import subprocess
 
 import pytest
 
-CASES = pathlib.Path(__file__).resolve().parent / "cases"
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
-@pytest.mark.parametrize("name", ["ring_p_w0p5_6x4", "ring_n_w0p5_6x4"])
-def test_ring_extracts_to_one_net_and_no_device(build, magic, tmp_path, name):
-    result, folder = build(CASES / "sweep_good.tcl")
+def sweep_rings():
+    script = f"source {ROOT / 'primitives' / 'sweep.tcl'}\n" \
+             "foreach {name generator parameters} $instances {\n" \
+             "    if {$generator eq \"ring\"} { puts [list $name $generator $parameters] }\n" \
+             "}\n"
+    completed = subprocess.run(["tclsh"], input=script, capture_output=True, text=True, check=True)
+    return completed.stdout.splitlines()
+
+
+RINGS = sweep_rings()
+
+
+def test_sweep_has_rings():
+    assert len(RINGS) >= 2
+
+
+@pytest.mark.parametrize("entry", RINGS, ids=[entry.split()[0] for entry in RINGS])
+def test_ring_extracts_to_one_net_and_no_device(build, magic, tmp_path, entry):
+    name = entry.split()[0]
+    sweep = tmp_path / "sweep.tcl"
+    sweep.write_text(f"set instances {{\n    {entry}\n}}\n")
+    result, folder = build(sweep)
     assert result.code == 0, result.err
     extracted = magic(f"""
         cd {folder / 'mag'}

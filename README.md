@@ -9,8 +9,8 @@ proved by a grounded, flux-controlled memristor-emulator synapse built only from
 these primitives.
 
 Release 0.1 is in progress. The tap guard ring and the common-centroid
-differential pair are built and signed off in drc, lvs and pex. What is still
-open is listed in `signoff/pending`.
+differential pair are built, pass drc and pex in sign-off, and the pairs pass
+lvs. What is still open is listed in `signoff/pending`.
 
 ## What you need
 
@@ -27,7 +27,8 @@ line of `SIGNOFF OPEN` means that everything that failed is on the pending list.
 | Command | What it does |
 |---|---|
 | `make` | builds every primitive instance of `primitives/sweep.tcl` into `build/` as `.mag`, `.gds` and `.spice` |
-| `make test` | builds, runs the tests (`pytest`) and runs `signoff run` on every configuration in `signoff/` |
+| `make check-layout` | checks the rings and dummies of every built instance (the user guide's chapter Layout check) |
+| `make test` | builds, runs the layout check and the tests (`pytest`), and runs `signoff run` on every configuration in `signoff/` |
 
 CI runs `bash .ci/run`, which installs the packages it uses, checks the tools
 and calls `make test` with an empty HOME.
@@ -93,8 +94,9 @@ that names it, and no file of that cell is written.
 |---|---|
 | `lib/reuprim` | the Tcl package: rules, geometry, painting, netlist writer, generators |
 | `primitives` | the sweep of instances and the batch build |
+| `checks` | the layout check |
 | `benches/primitives` | ngspice testbenches of the primitives |
 | `signoff` | sign-off configurations, the locked limits and the pending list |
-| `tests` | pytest, with inputs in `tests/cases` |
+| `tests` | pytest, with inputs in `tests/cases` and planted faults in `tests/faults` |
 | `study` | runs behind the figures of the design review |
 | `doc` | user guide, CI cost and design review |
