@@ -7,10 +7,221 @@ that covers it, or the later step that will cover it once the part is built.
 When you change a part that a row names, check that the fix still holds and
 that the covering test or run still passes.
 
-The findings of the three reviewers and of the second reviewer (Design review
-of the plan, sections Serious, Minor and Second review) will get their rows
-with the issue of the layout check. The table of those findings is not yet
-entered.
+The first table below holds the findings against the project's architecture
+(Design review of the plan, sections Serious, Minor and Second review). The
+second holds the cases filed after the second review, with the calculations
+and runs behind them.
+
+Findings against the plan
+-------------------------
+
+Three reviewers each looked for one kind of failure in the project's
+architecture (ordinary operation, limits and mode changes, budgets), and a
+second review followed on the multiplier's bias point and the gencell
+interface. Every fix below is in the project's architecture. The last column
+names a test or run only where one exists today. Otherwise it names the
+release, primitive or study that will cover the row. A row written in the
+locked limits but not yet run is carried by signoff's pending list until its
+block is built.
+
+.. list-table:: Findings and their fixes
+   :header-rows: 1
+   :widths: 4 24 8 40 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - In this kit sf is the slow-PMOS corner, so the plan paired each skew
+       corner with the wrong MiM corner. CI ran only the two mild crossings
+       and never the extremes of d.
+     - Serious
+     - The locked corners are ``sf_cap_high`` and ``fs_cap_low``.
+     - The pair's systematic offset row, which the primitives sign-off runs
+       at both corners. The synapse rows at these corners are written in the
+       locked limits, not yet run, and the crossings outside CI come with
+       the synapse release.
+   * - 2
+     - A multiplier long enough to track the resistor's threshold loads IN
+       with 80 fF and breaks the lobe row. With n-wells on VDD the spread of
+       d reached 7.9 against a window of 5.4.
+     - Serious
+     - N-wells on the references and a short, wide multiplier with d
+       re-centred from its own slope, settled at schematic level over all 45
+       corner points and the crossings before any DVCC layout. If no option
+       fits, the rows take the out-of-reach record.
+     - The bias-scheme study.
+   * - 3
+     - Driving one resistor gate at VP + v leaves an even-order residue of 6%
+       to 14% at 0.2 V, because source and drain swap and the body effect is
+       one-sided. It rectifies 45 nA to 90 nA into the integrator.
+     - Serious
+     - The resistor current is made odd by symmetry, with an antiphase drive
+       from a second X output or a bootstrapped second gate and n-well
+       (residue below 0.1% at tt, sf and ff).
+     - The active resistor primitive's ``actres_even_order`` row with the
+       synapse's drive (row written in the locked limits, not yet run). The
+       drift figure of the bias-scheme study.
+   * - 4
+     - No plain switch can reset and hold a node below VSS. A minimum NMOS
+       with its gate at VSS leaks 7 nA to 95 nA at 125 C and drifts the
+       multiplier gate by tens of mV per us.
+     - Serious
+     - An nfet_01v8 in an isolated p-well with its body on the node. Finding
+       18 replaced the gate kick and its 1 nA budget with a long switch and
+       a drift limit.
+     - The leakage bench of the bias-scheme study. The synapse release (hold
+       bench).
+   * - 5
+     - At 1 uA a plain NMOS pair steers 96% to 99.5% of its tail at 0.2 V,
+       and X tracked only 0.62 to 0.86 of Y.
+     - Serious
+     - Both pairs are linearised the same way with equal tail drain voltages,
+       and X tracking is measured at the full 0.2 V peak.
+     - The DVCC release (X tracking row).
+   * - 6
+     - An uncascoded X stage beside a cascoded Z stage gave 190 nA of Iz at
+       zero input with 2 uA of bias, a ramp of 48 mV/us on 4 pF.
+     - Serious
+     - Equal drain voltages for the X and Z devices, a row for Iz at zero
+       input at every corner, and 25 nA for all DC error current into the
+       integrating node.
+     - The DVCC release (Iz at zero input row). The drift figure of the
+       bias-scheme study.
+   * - 7
+     - The lobe-area budget sat on the failing edge and was worked at the
+       centre. At the slow cold corner the allowed Cin fell to 5 fF to 23 fF,
+       while a Y pair sized for 2 mV of offset adds 47 fF to 51 fF.
+     - Serious
+     - x at most 0.015 at the corner with the smallest dW, with Cin counting
+       the DVCC input and every switch. The mode selection is kept off IN,
+       W0 is large and the Y pair is the smallest that the offset allows.
+     - The ``lobe_area_falling`` row, written in the locked limits, not yet
+       run. The synapse release (sweep bench) and the bias-scheme study.
+   * - 8
+     - Input capacitance that depends on voltage reads as memory at 20 MHz.
+       With the integrator disabled, a W=8 L=2 Y pair gave a ratio of 1.05
+       to 1.11.
+     - Serious
+     - A minimum-length multiplier (1.003 at W=1.5 L=0.15) and a small Y
+       pair. A static 20 MHz figure with the integrator held in reset is
+       printed beside the row.
+     - The ``gmax_gmin_20mhz`` row, written in the locked limits, not yet
+       run. The synapse release (sweep bench).
+   * - 9
+     - A release at zero phase makes the flux one-sided. At d = 0.091 the
+       incremental ratio is 1.18 and the decremental 20 MHz ratio 1.051, and
+       at large d the integrating node leaves the Z range.
+     - Serious
+     - The integrating node is released at a positive peak of v. Every corner
+       bench runs both modes and reports the worse.
+     - The synapse release (loop and sweep benches).
+   * - 10
+     - The run count of the locked grid came to about 190 CPU-minutes,
+       against the 80 that 20 minutes on eight cores allow.
+     - Serious
+     - At most 100 CPU-minutes in all, with short transients, a sweep of
+       about 40 instances and .op and AC benches for the primitives and the
+       DVCC. The cost of a signoff run is measured and kept in every closing
+       note.
+     - CI itself (``bash .ci/run``). The measured cost is given in
+       Continuous integration, section Cost.
+   * - 11
+     - A minimum transmission gate is 822 kohm at 0.9 V at ss, -40 C,
+       1.62 V, and releasing 4 pF through it leaves 71 mV after 1 us.
+     - Minor
+     - The reset switch is sized to the tgate row, and the release phase is
+       timed at that corner to settle within 1 mV.
+     - The transmission gate primitive's tgate row (written in the locked
+       limits, not yet run). The synapse release (loop bench).
+   * - 12
+     - Mismatch ran only at tt, where the memory swing is largest.
+     - Minor
+     - A locked 40-sample row at ``sf_cap_high``, -40 C, 1.62 V.
+     - Row written in the locked limits
+       (``gmax_gmin_1mhz_mismatch_slow``), not yet run. The synapse release.
+   * - 13
+     - A lobe measured as \|∫ i dv\| can reverse its sense and still pass, or
+       divide by zero.
+     - Minor
+     - Lobe areas are signed, and a reversed or zero lobe prints
+       lobe_step_max = 10, which fails.
+     - The synapse release (measurement tests with a reversed and a zero
+       lobe). The locked ``lobe_area_falling`` row already counts such a
+       lobe as not falling.
+   * - 14
+     - An opened integrating capacitor rails the node and can void the slope
+       measure, and a clamped X current may still pass the 1 MHz row. Neither
+       layout fault is sure to fail a spec row.
+     - Minor
+     - Both faults are caught by lvs, and a spec row is named only where a
+       run shows that it fails.
+     - The synapse release (planted faults for the opened capacitor and the
+       shorted X port, now in the pending list).
+   * - 15
+     - The kit's full deck (capm.10) forbids devices under the MiM, and
+       signoff's decks don't check it.
+     - Minor
+     - The MiM is kept off devices, and the cell still fits in about
+       6000 um2.
+     - The area row, written in the locked limits, not yet run. The synapse
+       release.
+   * - 16
+     - The listed 3-sigma offsets alone drift the node by 55 nA to 83 nA,
+       while the hold row needs about 24 nA.
+     - Minor
+     - A 25 nA budget for systematic DC error at every corner, with mismatch
+       judged by the Monte Carlo rows. Filed case 4 below keeps the mismatch
+       part open.
+     - The drift figure of the bias-scheme study.
+   * - 17
+     - The area budget left out the resistor's coupling capacitor (about
+       0.5 pF).
+     - Minor
+     - The capacitor is added to the budget.
+     - The area row, written in the locked limits, not yet run. The synapse
+       release.
+   * - 18
+     - With the multiplier gate near -0.6 V, a reset switch with its gate at
+       VSS sees +0.58 V and leaks about 21 nA, which moves W0 by 35% in 2 us.
+       Kicking the switch gate lower needs a driver whose drain junction
+       carries 5 uA at 125 C.
+     - Serious
+     - The gate goes back to about -0.3 V (spread of d 1.33 with a short
+       multiplier), with a long switch whose gate is held at VSS. The
+       level-shift capacitor is sized for at most 2 mV/us at ff and sf,
+       125 C, 1.98 V.
+     - The drift bench of the bias-scheme study. The synapse release (hold
+       row, written in the locked limits, not yet run).
+   * - 19
+     - Four passages still gave the old reset levels, so a model built from
+       the memductance expression would miss W0 by 2.3 times.
+     - Minor
+     - With the baseline back at the old levels the passages hold again. The
+       study writes the reset levels it uses into ``cells/synapse/sizes.tcl``.
+     - The bias-scheme study.
+   * - 20
+     - gencell names a cell by a 30-bit hash of its parameters, and two
+       ccpair sets in a grid of 1008 got the same name. The second layout was
+       drawn into the first cell.
+     - Minor
+     - The batch build creates each cell under its sweep name and sets the
+       gencell properties itself.
+     - ``test_bad_parameter_stops_before_drawing`` (case
+       ``sweep_wrong_name.tcl``) and
+       ``test_cell_keeps_its_gencell_properties`` in ``tests/test_build.py``.
+       Signoff's lvs on every pair instance of the sweep.
+   * - 21
+     - Moving the integrating node by 0.3 V to 0.6 V through a 313 kohm
+       switch on 4 pF takes 7 us to 8 us to settle within 1 mV, against the
+       0.5 us of the run budget.
+     - Minor
+     - The reset switch meets the 25 kohm tgate row, and reset and release
+       take about 1 us.
+     - The transmission gate primitive's tgate row (written in the locked
+       limits, not yet run). The synapse release (loop bench).
 
 Cases filed after the second review
 -----------------------------------
