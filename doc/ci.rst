@@ -15,7 +15,7 @@ Cost
 
 The budget for the whole of CI is 100 CPU-minutes, so that a machine with two
 cores finishes within 60 minutes. The figures below were measured on a clean
-clone of commit 05359f2, on an 8-core machine of the project's kind. The
+clone of commit 6bb08e1, on an 8-core machine of the project's kind. The
 two-core figures were taken on the same machine with the run held to two cores
 by ``taskset -c 0,1``. CPU time is user plus system time from
 ``/usr/bin/time``.
@@ -29,24 +29,25 @@ by ``taskset -c 0,1``. CPU time is user plus system time from
      - CPU time
    * - ``HOME=$(mktemp -d) /usr/bin/time bash .ci/run``
      - 8
-     - 36 s
-     - 1.1 min
+     - 56 s
+     - 1.5 min
    * - ``HOME=$(mktemp -d) /usr/bin/time taskset -c 0,1 bash .ci/run``
      - 2
-     - 46 s
-     - 1.0 min
+     - 70 s
+     - 1.5 min
    * - ``/usr/bin/time signoff run signoff/primitives.toml``
      - 8
-     - 5 s
-     - 0.5 min
+     - 8 s
+     - 0.7 min
    * - ``/usr/bin/time taskset -c 0,1 signoff run signoff/primitives.toml``
      - 2
-     - 15 s
-     - 0.5 min
+     - 23 s
+     - 0.7 min
 
-The eight-core run of ``.ci/run`` was taken on commit ebd32c6, which differs
-from 05359f2 only in documents, the study decks and the drawing code's box
-handling. CI uses about 1% of its budget. Most of the time goes to the tests
-(about 24 s, most of it in ngspice loading the PDK's models for the offset
-bench's sign test) and to the 85 simulations of the pair's spec rows (40
-mismatch samples and 45 corner points).
+CI uses about 2% of its budget. Most of the time goes to the tests (about
+41 s on eight cores, of which the layout check's cases and the offset bench's
+sign test, which loads the PDK's models in ngspice, take the most) and, in
+the sign-off run, to the 85 simulations of the pair's spec rows (40 mismatch
+samples and 45 corner points), drc and lvs of 15 instances, and the planted
+guard-ring gap, which rebuilds the instances and runs the layout check in a
+copy of the project.

@@ -1,0 +1,135 @@
+"""Command line for the synapse figures."""
+
+import argparse
+import sys
+
+from . import figures
+from .errors import MeasureError
+from .raw import read_plot
+
+DESCRIPTION = """\
+Measure synapse figures from ngspice raw files and print them as 'name = number'.
+v is referred to VREF and i is the current into IN. A vector name may start with a
+minus sign to negate it (write it as --i=-i(vin)), because ngspice counts a source's
+current from its positive node through the source.
+"""
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise MeasureError(message)
+
+
+def build_parser():
+    parser = Parser(prog="python3 -m measure", description=DESCRIPTION,
+                    formatter_class=argparse.RawDescriptionHelpFormatter)
+    commands = parser.add_subparsers(dest="command", required=True, metavar="COMMAND")
+
+    loop = commands.add_parser("loop", help="Gmax/Gmin, pinch and lobes of one period")
+    _add_traces(loop)
+    loop.add_argument("--mode", required=True, choices=figures.MODES, help="inc or dec")
+    _add_window(loop)
+    loop.add_argument("--supply", metavar="VECTOR",
+                      help="branch current of the source from VDD to 0, for supply_ua")
+    loop.add_argument("--ibias", type=float, metavar="AMPS", help="IBIAS added to supply_ua")
+    loop.add_argument("raw", metavar="RAW")
+
+    static = commands.add_parser("static", help="larger over smaller slope, integrator in reset")
+    _add_traces(static)
+    _add_window(static)
+    static.add_argument("raw", metavar="RAW")
+
+    lobes = commands.add_parser("lobes", help="lobe_step_max over runs at several frequencies")
+    _add_traces(lobes, plot=False)
+    lobes.add_argument("--run", nargs=4, action="append", required=True,
+                       metavar=("MODE", "FREQUENCY", "START", "RAW"),
+                       help="one run, given once for every mode and frequency")
+    return parser
+
+
+def _add_traces(parser, plot=True):
+    parser.add_argument("--v", required=True, metavar="VECTOR", help="voltage on IN, e.g. v(in)")
+    parser.add_argument("--ref", metavar="VECTOR", help="VREF to subtract from v, e.g. v(vref)")
+    parser.add_argument("--i", required=True, metavar="VECTOR", help="current into IN")
+    if plot:
+        parser.add_argument("--plot", type=int, metavar="NUMBER",
+                            help="plot of the raw file, counted from 1, where it holds several")
+
+
+def _add_window(parser):
+    parser.add_argument("--frequency", type=float, required=True, metavar="HZ")
+    parser.add_argument("--start", type=float, required=True, metavar="SECONDS",
+                        help="start of the measured period, best at a positive peak of v")
+
+
+def signal(plot, name):
+    if name.startswith("-"):
+        return -plot.vector(name[1:])
+    return plot.vector(name)
+
+
+def traces(plot, arguments):
+    volts = signal(plot, arguments.v)
+    if arguments.ref:
+        volts = volts - signal(plot, arguments.ref)
+    return signal(plot, "time"), volts, signal(plot, arguments.i)
+
+
+def measure_loop(arguments):
+    if (arguments.supply is None) != (arguments.ibias is None):
+        raise MeasureError("--supply and --ibias must be given together")
+    plot = read_plot(arguments.raw, arguments.plot)
+    time, volts, amps = traces(plot, arguments)
+    measured = figures.period(time, volts, amps, arguments.start, arguments.frequency)
+    results = [
+        ("gmax_gmin", figures.gmax_gmin(measured, arguments.mode)),
+        ("pinch_pct", measured.pinch_pct),
+        ("lobe_pos", measured.lobe_pos),
+        ("lobe_neg", measured.lobe_neg),
+    ]
+    if arguments.supply is not None:
+        supply = signal(plot, arguments.supply)
+        results.append(("supply_ua", figures.supply_ua(
+            time, supply, arguments.start, arguments.frequency, arguments.ibias)))
+    return results
+
+
+def measure_static(arguments):
+    plot = read_plot(arguments.raw, arguments.plot)
+    measured = figures.period(*traces(plot, arguments), arguments.start, arguments.frequency)
+    return [("static_ratio", figures.static_ratio(measured))]
+
+
+def measure_lobes(arguments):
+    runs = []
+    for mode, frequency, start, raw in arguments.run:
+        try:
+            frequency, start = float(frequency), float(start)
+        except ValueError:
+            raise MeasureError(f"--run {mode} {frequency} {start} {raw}: frequency and start must be numbers") from None
+        plot = read_plot(raw)
+        measured = figures.period(*traces(plot, arguments), start, frequency)
+        runs.append((mode, measured))
+    figure, reasons = figures.lobe_step_max(runs)
+    for reason in reasons:
+        print(f"measure: lobe_step_max = {figure:g} because {reason}", file=sys.stderr)
+    return [("lobe_step_max", figure)]
+
+
+def main(argv=None):
+    commands = {"loop": measure_loop, "static": measure_static, "lobes": measure_lobes}
+    try:
+        arguments = build_parser().parse_args(argv)
+        results = commands[arguments.command](arguments)
+    except MeasureError as error:
+        print(f"measure: {' '.join(str(error).split())}", file=sys.stderr)
+        return 1
+
+    # Print only once every figure is known, so that an error prints none
+    for name, value in results:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
