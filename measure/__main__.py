@@ -39,21 +39,24 @@ def build_parser():
     _add_window(static)
     static.add_argument("raw", metavar="RAW")
 
-    lobes = commands.add_parser("lobes", help="lobe_step_max over runs at several frequencies")
-    _add_traces(lobes, plot=False)
+    lobes = commands.add_parser(
+        "lobes", help="lobe_step_max over runs at several frequencies",
+        description=f"Print lobe_step_max over runs of both modes at the same frequencies. "
+                    f"A lobe below {figures.ZERO_LOBE:g} of its area at the lowest frequency, or one "
+                    f"that has reversed its sense, gives {figures.NOT_FALLING:g} with the reason on stderr.")
+    _add_traces(lobes)
     lobes.add_argument("--run", nargs=4, action="append", required=True,
                        metavar=("MODE", "FREQUENCY", "START", "RAW"),
                        help="one run, given once for every mode and frequency")
     return parser
 
 
-def _add_traces(parser, plot=True):
+def _add_traces(parser):
     parser.add_argument("--v", required=True, metavar="VECTOR", help="voltage on IN, e.g. v(in)")
     parser.add_argument("--ref", metavar="VECTOR", help="VREF to subtract from v, e.g. v(vref)")
     parser.add_argument("--i", required=True, metavar="VECTOR", help="current into IN")
-    if plot:
-        parser.add_argument("--plot", type=int, metavar="NUMBER",
-                            help="plot of the raw file, counted from 1, where it holds several")
+    parser.add_argument("--plot", type=int, metavar="NUMBER",
+                        help="plot of each raw file, counted from 1, where a file holds several")
 
 
 def _add_window(parser):
@@ -106,8 +109,9 @@ def measure_lobes(arguments):
         try:
             frequency, start = float(frequency), float(start)
         except ValueError:
-            raise MeasureError(f"--run {mode} {frequency} {start} {raw}: frequency and start must be numbers") from None
-        plot = read_plot(raw)
+            raise MeasureError(
+                f"--run {mode} {frequency} {start} {raw}: frequency and start must be numbers") from None
+        plot = read_plot(raw, arguments.plot)
         measured = figures.period(*traces(plot, arguments), start, frequency)
         runs.append((mode, measured))
     figure, reasons = figures.lobe_step_max(runs)

@@ -1,5 +1,6 @@
 """Synapse figures from one measured period."""
 
+import collections
 import dataclasses
 
 import numpy
@@ -11,6 +12,8 @@ FIT_BAND = 0.1
 FIT_SAMPLES = 3
 ZERO_LOBE = 1e-3
 NOT_FALLING = 10.0
+
+Crossing = collections.namedtuple("Crossing", "time rising amps samples")
 
 
 @dataclasses.dataclass
@@ -44,7 +47,7 @@ def period(time, volts, amps, start, frequency):
     end = _check_window(time, start, frequency)
     window = _window_name(start, frequency)
 
-    # Samples of the window, with both ends interpolated
+    # Interpolate the window ends
     inner = (time > start) & (time < end)
     window_time = numpy.concatenate(([start], time[inner], [end]))
     window_volts = numpy.interp(window_time, time, volts)
@@ -54,37 +57,38 @@ def period(time, volts, amps, start, frequency):
     if v_peak == 0 or i_peak == 0:
         raise MeasureError(f"{window}: {'v' if v_peak == 0 else 'i'} is zero over the whole window")
 
-    # One rising and one falling zero crossing
-    crossings = [crossing for crossing in _crossings(time, volts, amps) if start <= crossing[0] < end]
-    rising = [crossing for crossing in crossings if crossing[1]]
-    falling = [crossing for crossing in crossings if not crossing[1]]
+    # Find one rising and one falling crossing
+    crossings = [crossing for crossing in _crossings(time, volts, amps) if start <= crossing.time < end]
+    rising = [crossing for crossing in crossings if crossing.rising]
+    falling = [crossing for crossing in crossings if not crossing.rising]
     if len(rising) != 1 or len(falling) != 1:
         raise MeasureError(
             f"{window} holds {len(rising)} rising and {len(falling)} falling zero crossings of v, "
             f"and a measured period must hold exactly one of each")
-    rising_time, _, rising_amps, rising_samples = rising[0]
-    falling_time, _, falling_amps, falling_samples = falling[0]
+    rising, falling = rising[0], falling[0]
 
-    # Slopes of i against v at the crossings
+    # Fit slopes at the crossings
     limit = FIT_BAND * v_peak
-    slope_rising = _slope(time, volts, amps, rising_samples, limit, f"{window}, rising crossing at {rising_time:g} s")
-    slope_falling = _slope(time, volts, amps, falling_samples, limit, f"{window}, falling crossing at {falling_time:g} s")
+    slope_rising = _slope(volts, amps, rising.samples, limit,
+                          f"{window}, rising crossing at {rising.time:g} s")
+    slope_falling = _slope(volts, amps, falling.samples, limit,
+                           f"{window}, falling crossing at {falling.time:g} s")
 
-    # Pinch and signed lobes
-    pinch_pct = 100 * max(abs(rising_amps), abs(falling_amps)) / i_peak
-    lobe_pos = _lobe(time, volts, amps, start, end, rising_time, falling_time)
-    lobe_neg = _lobe(time, volts, amps, start, end, falling_time, rising_time)
+    # Measure pinch and signed lobes
+    pinch_pct = 100 * max(abs(rising.amps), abs(falling.amps)) / i_peak
+    lobe_pos = _lobe(time, volts, amps, start, end, rising.time, falling.time)
+    lobe_neg = _lobe(time, volts, amps, start, end, falling.time, rising.time)
 
-    values = (start, frequency, rising_time, falling_time, slope_rising, slope_falling,
+    values = (start, frequency, rising.time, falling.time, slope_rising, slope_falling,
               pinch_pct, lobe_pos, lobe_neg, v_peak, i_peak)
     return Period(*(float(value) for value in values))
 
 
 def gmax_gmin(measured, mode):
-    """Slope at the flux maximum over the slope at the flux minimum, for an incremental cell.
+    """Gmax/Gmin read in a mode, so that a cell that learns the wrong way reads below 1.
 
     The flux is the integral of v, so it is greatest at the falling zero crossing of v and least
-    at the rising one. A cell that learns in the wrong direction reads below 1.
+    at the rising one. Mode inc divides the slope at the falling crossing by that at the rising one.
     """
     _check_mode(mode)
     _check_slopes(measured)
@@ -113,8 +117,9 @@ def lobe_step_max(runs):
             raise MeasureError(f"two runs of mode {mode} at {measured.frequency:g} Hz")
         table[key] = measured
 
-    # Same frequencies in both modes
-    frequencies = {mode: sorted(f for m, f in table if m == mode) for mode in MODES}
+    # Check that both modes share frequencies
+    frequencies = {mode: sorted(frequency for run_mode, frequency in table if run_mode == mode)
+                   for mode in MODES}
     for mode in MODES:
         if len(frequencies[mode]) < 2:
             raise MeasureError(
@@ -126,7 +131,7 @@ def lobe_step_max(runs):
             f"({_hertz(frequencies['inc'])} against {_hertz(frequencies['dec'])})")
     frequencies = frequencies["inc"]
 
-    # Follow each lobe up in frequency from its sense at the lowest one
+    # Follow each lobe up from its sense at the lowest frequency
     steps = []
     reasons = []
     for mode in MODES:
@@ -176,7 +181,7 @@ def supply_ua(time, supply, start, frequency, ibias):
     end = _check_window(time, start, frequency)
     window = _window_name(start, frequency)
 
-    # Trapezoidal mean over the window
+    # Average over the window
     inner = (time > start) & (time < end)
     window_time = numpy.concatenate(([start], time[inner], [end]))
     window_supply = numpy.interp(window_time, time, supply)
@@ -241,7 +246,7 @@ def _check_slopes(measured):
 
 
 def _crossings(time, volts, amps):
-    """Zero crossings as (time, rising, i, samples), interpolated between nonzero samples."""
+    """Zero crossings of v, interpolated between the nonzero samples on either side."""
     nonzero = numpy.flatnonzero(volts != 0)
     signs = numpy.sign(volts[nonzero])
     crossings = []
@@ -250,11 +255,11 @@ def _crossings(time, volts, amps):
         fraction = volts[before] / (volts[before] - volts[after])
         crossing_time = time[before] + fraction * (time[after] - time[before])
         crossing_amps = amps[before] + fraction * (amps[after] - amps[before])
-        crossings.append((crossing_time, bool(volts[after] > 0), crossing_amps, (before, after)))
+        crossings.append(Crossing(crossing_time, bool(volts[after] > 0), crossing_amps, (before, after)))
     return crossings
 
 
-def _slope(time, volts, amps, samples, limit, where):
+def _slope(volts, amps, samples, limit, where):
     before, after = samples
     inside = numpy.abs(volts) <= limit
 
@@ -277,7 +282,7 @@ def _slope(time, volts, amps, samples, limit, where):
             f"{where}: {len(band_volts)} samples lie within {FIT_BAND:.0%} of the peak of v, "
             f"and the slope fit needs {FIT_SAMPLES} or more")
 
-    # Least-squares line of i against v
+    # Fit i against v
     centred = band_volts - band_volts.mean()
     return float(numpy.sum(centred * (band_amps - band_amps.mean())) / numpy.sum(centred ** 2))
 

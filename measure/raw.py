@@ -152,7 +152,8 @@ def _read_plot(path, data, position, number):
     finite = numpy.isfinite(values)
     if not finite.all():
         point, column = numpy.argwhere(~finite)[0]
-        raise MeasureError(f"{path}: {label} holds a value that is not finite in {names[column]} at point {point}")
+        raise MeasureError(
+            f"{path}: {label} holds a value that is not finite in {names[column]} at point {point}")
 
     return Plot(path, number, plot_name, names, values), position
 
@@ -212,7 +213,7 @@ def _binary_values(path, data, position, label, points, count, is_complex):
             f"{path}: {label} is truncated, {available} of {size} data bytes "
             f"({available // (count * width)} of {points} points)")
 
-    # ngspice writes native doubles, little-endian on every host it runs on here
+    # Read little-endian doubles, the host order of ngspice on x86 and ARM
     values = numpy.frombuffer(data, "<f8", points * count * (2 if is_complex else 1), position)
     if is_complex:
         pairs = values.reshape(points, count, 2)
@@ -233,10 +234,12 @@ def _ascii_values(path, data, position, label, points, names, is_complex):
             tokens = line.split()
             if column == 0:
                 if len(tokens) != 2 or tokens[0] != str(point):
-                    raise MeasureError(f"{path}: garbled values in {label}, point {point} starts {line[:60]!r}")
+                    raise MeasureError(
+                        f"{path}: garbled values in {label}, point {point} starts {line[:60]!r}")
                 tokens = tokens[1:]
             if len(tokens) != 1:
-                raise MeasureError(f"{path}: garbled values in {label}, {name} at point {point} reads {line[:60]!r}")
+                raise MeasureError(
+                    f"{path}: garbled values in {label}, {name} at point {point} reads {line[:60]!r}")
             values[point, column] = _number(path, tokens[0], label, name, point, is_complex)
     return values, position
 
