@@ -1,0 +1,49 @@
+synapse study input capacitance
+
+* The sequencer is replaced by fixed levels in the state of operation with the
+* integrator held at VREF.  The multiplier gate is tied to VP through its
+* switch, and VP is set to the level that the gate reaches after the move
+* (-0.3 V), so the multiplier sees its operating source-gate voltage.
+.param vdd=1.8 vp=-0.3 vref_level=0.9 xref_level=1.2
+
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.temp 27
+.options reltol=1e-4
+.include synapse_study.sp
+
+* supplies, references and switch levels
+vvdd vdd 0 {vdd}
+vvref vref 0 {vref_level}
+vxref xref 0 {xref_level}
+vvp vp 0 {vp}
+vinc inc 0 {vdd}
+vrg rg 0 {vdd}
+vrgb rgb 0 0
+vrx rx 0 0
+vrxb rxb 0 {vdd}
+vmv mv 0 {vdd}
+vmvb mvb 0 0
+vyin yin 0 {vdd}
+vyinb yinb 0 0
+
+* small signal on IN about VREF
+vsig source vref dc 0 ac 1
+vsense source in 0
+
+* the run driver may change the drive to synapse_bootstrap
+xsyn in vref xref vp inc vdd 0 rg rgb rx rxb mv mvb yin yinb synapse_antiphase
+
+.control
+set num_threads=1
+ac lin 20 1meg 20meg
+let admittance = i(vsense)
+let cin = imag(admittance) / (2 * pi * real(frequency))
+let last = length(cin) - 1
+let cin_1meg_ff = real(cin[0]) * 1e15
+let cin_20meg_ff = real(cin[last]) * 1e15
+let w0_us = real(admittance[0]) * 1e6
+echo "cin_1meg_ff = $&cin_1meg_ff"
+echo "cin_20meg_ff = $&cin_20meg_ff"
+echo "w0_us = $&w0_us"
+.endc
+.end

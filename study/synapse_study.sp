@@ -1,0 +1,71 @@
+* Synapse periphery for the bias-scheme study
+
+* The DVCC is the behavioural dvcc_macro; everything else is drawn from the
+* PDK's devices.  The two resistor drives are two cells around one core:
+* synapse_antiphase (channel between X and XB, n-well on XREF) and
+* synapse_bootstrap (second gate at VP + v, n-well at XREF + v/2, both
+* through MiM capacitors).  ngspice's .if is not used, because it breaks the
+* parameters of the PDK's library.
+.include dvcc_macro.sp
+
+.subckt study_tgate a b en enb vdd vss wn=1 wp=2 length=0.15
+xn a en b vss sky130_fd_pr__nfet_01v8 w={wn} l={length}
+xp a enb b vdd sky130_fd_pr__pfet_01v8 w={wp} l={length}
+.ends study_tgate
+
+* nfet in an isolated p-well whose body is the switched node, which can sit
+* below VSS.  The p-well to deep n-well junction is left out: with the PDK's
+* pw2dn diode beside this nfet, ngspice 45 gave an operating point whose
+* source currents did not add up to zero (242 nA at tt, 27 C).
+.subckt study_isoswitch a node en dnw width=0.42 length=4
+vleak a channel 0
+xn channel en node node sky130_fd_pr__nfet_01v8 w={width} l={length}
+.ends study_isoswitch
+
+.subckt synapse_core in vref xref vp inc vdd vss rg rgb rx rxb mv mvb yin yinb x xb
++ wm=4 lm=0.15 cint=45 cls=25 wnr=2 wpr=4 wny=0.42 wpy=0.84 vos=0 ioff=0 gain_error=0
+
+* Y1 from IN in operation, from VREF during reset
+xyin in y1 yin yinb vdd vss study_tgate wn={wny} wp={wpy}
+xyref vref y1 yinb yin vdd vss study_tgate wn={wny} wp={wpy}
+
+* DVCC
+xdvcc y1 vref x xb xref zout inc vdd vss dvcc_macro vos={vos} ioff={ioff} gain_error={gain_error}
+vzsense zout vc 0
+
+* integrating capacitor and its reset to XREF, then VREF
+xcint vc vss sky130_fd_pr__cap_mim_m3_1 w={cint} l={cint}
+vrxsense vc rxside 0
+xrx rxside xref rx rxb vdd vss study_tgate wn={wnr} wp={wpr}
+vmvsense vc mvside 0
+xmv mvside vref mv mvb vdd vss study_tgate wn={wnr} wp={wpr}
+
+* multiplier gate through the level-shift capacitor, reset to VP
+xcls vc g sky130_fd_pr__cap_mim_m3_1 w={cls} l={cls}
+xsg vp g rg vdd study_isoswitch
+xmult in g vref vref sky130_fd_pr__pfet_01v8 w={wm} l={lm}
+.ends synapse_core
+
+.subckt synapse_antiphase in vref xref vp inc vdd vss rg rgb rx rxb mv mvb yin yinb
++ wm=4 lm=0.15 cint=45 cls=25 vos=0 ioff=0 gain_error=0 wr=1 lr=8
+xcore in vref xref vp inc vdd vss rg rgb rx rxb mv mvb yin yinb x xb synapse_core
++ wm={wm} lm={lm} cint={cint} cls={cls} vos={vos} ioff={ioff} gain_error={gain_error}
+xr1 x vp xb xref sky130_fd_pr__pfet_01v8 w={wr} l={lr}
+xr2 x vp xb xref sky130_fd_pr__pfet_01v8 w={wr} l={lr}
+.ends synapse_antiphase
+
+.subckt synapse_bootstrap in vref xref vp inc vdd vss rg rgb rx rxb mv mvb yin yinb
++ wm=4 lm=0.15 cint=45 cls=25 vos=0 ioff=0 gain_error=0 wr=1 lr=4 cb=16 cn=16 cwell=20f
+xcore in vref xref vp inc vdd vss rg rgb rx rxb mv mvb yin yinb x xb synapse_core
++ wm={wm} lm={lm} cint={cint} cls={cls} vos={vos} ioff={ioff} gain_error={gain_error}
+xr1 x vp xref nw sky130_fd_pr__pfet_01v8 w={wr} l={lr}
+xr2 x b2 xref nw sky130_fd_pr__pfet_01v8 w={wr} l={lr}
+xcb x b2 sky130_fd_pr__cap_mim_m3_1 w={cb} l={cb}
+xsb vp b2 rg vdd study_isoswitch
+xcn1 x nw sky130_fd_pr__cap_mim_m3_1 w={cn} l={cn}
+xcn2 nw xref sky130_fd_pr__cap_mim_m3_1 w={cn} l={cn}
+xsn nw xref rg rgb vdd vss study_tgate wn=2 wp=4
+
+* n-well to substrate, estimated; the PDK has no model of this junction
+cwell nw vss {cwell}
+.ends synapse_bootstrap
