@@ -2,12 +2,13 @@
 
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
+WORKERS ?= 2
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS = signoff/primitives.toml
 
 export PDK_ROOT
 
-.PHONY: all primitives check-layout test pytest signoff clean
+.PHONY: all primitives check-layout study-smoke study-tt test pytest signoff clean
 
 all: primitives
 
@@ -24,7 +25,16 @@ check-layout:
 	    grep '^layout:' build/layout.log; \
 	    if [ $$status -ne 0 ]; then grep -v '^layout:' build/layout.log | tail -n 5; exit 1; fi
 
-test: primitives check-layout pytest signoff
+# Smoke run of the bias-scheme study: tt, 1 MHz, incremental
+study-smoke:
+	@tclsh study/run.tcl -set smoke -workers 1 -out build/study-smoke
+	@grep -h -e '^smoke' -e 'python' build/study-smoke/figures.txt
+
+# Typical point of the bias-scheme study, both drives (not run in CI)
+study-tt:
+	tclsh study/run.tcl -set tt -workers $(WORKERS) -out build/study
+
+test: primitives check-layout study-smoke pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -v tests

@@ -8,16 +8,6 @@
 
 set study [file dirname [file normalize [info script]]]
 set root [file dirname $study]
-set options [dict create -workers 2 -set tt -out [file join $root build study]]
-foreach {key value} $argv {
-    if {![dict exists $options $key]} {
-        puts stderr "run: unknown option $key"
-        exit 2
-    }
-    dict set options $key $value
-}
-set workers [dict get $options -workers]
-set output [file normalize [dict get $options -out]]
 
 # Runs of a set: name, then deck parameters and the drive
 proc runs_of {set} {
@@ -41,8 +31,7 @@ proc runs_of {set} {
             }
         }
         default {
-            puts stderr "run: unknown set $set"
-            exit 2
+            error "unknown set \"$set\""
         }
     }
     return $runs
@@ -178,85 +167,66 @@ proc hertz {text} {
     return [expr {[string map {meg e6} $text]}]
 }
 
-# Run the set
-file mkdir $output
-set pending [runs_of [dict get $options -set]]
-set total [expr {[llength $pending] / 2}]
-set running 0
-set failures 0
-set results {}
-puts "run: [dict get $options -set], $total runs on $workers workers into $output"
-launch
-vwait done
-if {$failures > 0} {
-    puts "run: $failures of $total runs failed"
-    exit 1
-}
-
-# Compare .meas with the Python figures within 1%
-set compared {}
-set worst 0.0
-cd $root
-foreach name [lsort [dict keys $results]] {
-    set run [dict get $results $name]
-    set settings [dict get $run settings]
-    set meas [dict get $run meas]
-    if {[dict get $settings deck] ne "loop"} {
-        dict set results $name python {}
-        continue
-    }
-    set mode [expr {[dict get $settings inc] ? "inc" : "dec"}]
-    set common [list --frequency [hertz [dict get $settings freq]] --start [dict get $meas measure_start] \
-        --v v(in) --ref v(vref) --i i(vsense)]
-    if {[dict get $settings static]} {
-        set python [python_figures $name [list static {*}$common]]
-        set pairs {static_ratio static_ratio}
-    } else {
-        set python [python_figures $name [list loop --mode $mode {*}$common]]
-        set pairs {gmax_gmin gmax_gmin pinch_pct pinch_pct lobe_pos lobe_pos lobe_neg lobe_neg}
-    }
-    foreach {measured computed} $pairs {
-        set a [dict get $meas $measured]
-        set b [dict get $python $computed]
-        set scale [expr {max(abs($a), abs($b))}]
-        set difference [expr {$scale == 0 ? 0.0 : abs($a - $b) / $scale}]
-        # A pinch residual below 1% is compared in absolute terms, to 0.01 percentage points
-        if {$measured eq "pinch_pct"} {
-            set difference [expr {abs($a - $b) / max($scale, 1.0)}]
+# Relative difference of a .meas figure and its Python value
+#
+# A pinch residual below 1% is compared in absolute terms, to 0.01
+# percentage points, because it is a small difference of two currents.
+proc difference {figure measured computed} {
+    foreach value [list $measured $computed] {
+        if {![string is double -strict $value]} {
+            error "$figure: \"$value\" is not a number"
         }
-        set worst [expr {max($worst, $difference)}]
-        dict set compared $name $measured [list $a $b $difference]
     }
-    dict set results $name python $python
+    set scale [expr {max(abs($measured), abs($computed))}]
+    if {$figure eq "pinch_pct"} {
+        return [expr {abs($measured - $computed) / max($scale, 1.0)}]
+    }
+    return [expr {$scale == 0 ? 0.0 : abs($measured - $computed) / $scale}]
 }
 
-# lobe_step_max of one drive, from the .meas lobes and from Python
-proc lobe_step_max {drive} {
-    global results root output
+# Largest step of lobe area between neighbouring frequencies
+#
+# areas is a dict mode -> lobe -> areas from the lowest frequency up.  Each
+# lobe's sense is its sign at the lowest frequency; a lobe that is zero or
+# reversed at any frequency gives 10.
+proc lobe_steps {areas} {
     set worst 0.0
-    set arguments {}
-    foreach mode {inc dec} {
-        foreach lobe {lobe_pos lobe_neg} {
+    dict for {mode lobes} $areas {
+        dict for {lobe values} $lobes {
+            if {[llength $values] < 2} {
+                error "$mode $lobe: needs areas at two frequencies or more"
+            }
+            set sense [expr {[lindex $values 0] > 0 ? 1 : -1}]
             set previous ""
-            set sense ""
-            foreach freq {1meg 2meg 5meg 10meg} {
-                set meas [dict get $results ${drive}_${freq}_$mode meas]
-                set area [dict get $meas $lobe]
-                if {$sense eq ""} {
-                    set sense [expr {$area > 0 ? 1 : -1}]
-                }
-                set area [expr {$sense * $area}]
+            foreach value $values {
+                set area [expr {$sense * $value}]
                 if {$area <= 0} {
-                    puts "run: $drive $mode $lobe is zero or reversed at $freq"
-                    set worst 10.0
-                } elseif {$previous ne ""} {
+                    puts "run: $mode $lobe is zero or reversed"
+                    return 10.0
+                }
+                if {$previous ne ""} {
                     set worst [expr {max($worst, $area / $previous)}]
                 }
                 set previous $area
             }
         }
+    }
+    return $worst
+}
+
+# lobe_step_max of one drive, from the .meas lobes and from Python
+proc lobe_step_max {drive} {
+    global results output
+    set areas {}
+    set arguments {}
+    foreach mode {inc dec} {
         foreach freq {1meg 2meg 5meg 10meg} {
             set meas [dict get $results ${drive}_${freq}_$mode meas]
+            foreach lobe {lobe_pos lobe_neg} {
+                set values [expr {[dict exists $areas $mode $lobe] ? [dict get $areas $mode $lobe] : {}}]
+                lappend values [dict get $meas $lobe]
+                dict set areas $mode $lobe $values
+            }
             lappend arguments --run $mode [hertz $freq] [dict get $meas measure_start] \
                 [file join $output ${drive}_${freq}_$mode loop.raw]
         }
@@ -265,12 +235,9 @@ proc lobe_step_max {drive} {
         || ![regexp -line {^lobe_step_max = (\S+)$} $text all python]} {
         error "measure lobes failed for $drive: $text"
     }
-    return [list $worst $python]
+    return [list [lobe_steps $areas] $python]
 }
 
-puts [format "run: largest difference between .meas and Python: %.3f%%" [expr {100 * $worst}]]
-
-# Table of the typical point
 proc value {name figure} {
     global results
     return [dict get $results $name meas $figure]
@@ -280,71 +247,132 @@ proc ratio_to_d {ratio} {
     return [expr {($ratio - 1.0) / ($ratio + 1.0)}]
 }
 
-if {[dict get $options -set] eq "tt"} {
-    set rows {}
-    foreach drive {antiphase bootstrap} {
-        lassign [lobe_step_max $drive] lobe_meas lobe_python
-        set difference [expr {abs($lobe_meas - $lobe_python) / max($lobe_meas, $lobe_python)}]
-        if {$difference > 0.01} {
-            puts "run: lobe_step_max of $drive differs: .meas $lobe_meas, Python $lobe_python"
-            set worst [expr {max($worst, $difference)}]
+# Run the set
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    set options [dict create -workers 2 -set tt -out [file join $root build study]]
+    foreach {key value} $argv {
+        if {![dict exists $options $key]} {
+            puts stderr "run: unknown option $key"
+            exit 2
         }
-        set ideal ${drive}_1meg_inc
-        # Currents into the integrating node in the incremental run with an ideal DVCC.  The
-        # switch senses count current out of the node, and the gate switch's current reaches
-        # the node through the level-shift capacitor.
-        set residue [value $ideal iz_na]
-        set switches [expr {-[value $ideal reset_switch_na] - [value $ideal move_switch_na]}]
-        set gate [value $ideal gate_switch_na]
-        set total [expr {$residue + $switches + $gate}]
-        set offset_x [expr {[value ${drive}_1meg_vos iz_na] - [value $ideal iz_na]}]
-        set offset_z [expr {[value ${drive}_1meg_ioff iz_na] - [value $ideal iz_na]}]
-        set pinch [expr {max([value ${drive}_1meg_inc pinch_pct], [value ${drive}_1meg_dec pinch_pct])}]
-        dict set rows $drive [list \
-            "d at 1 MHz (from Gmax/Gmin, incremental)" [format %.3f [ratio_to_d [value ${drive}_1meg_inc gmax_gmin]]] \
-            "Gmax/Gmin at 1 MHz, incremental / decremental" [format "%.3f / %.3f" [value ${drive}_1meg_inc gmax_gmin] [value ${drive}_1meg_dec gmax_gmin]] \
-            "Gmax/Gmin at 20 MHz, incremental / decremental" [format "%.4f / %.4f" [value ${drive}_20meg_inc gmax_gmin] [value ${drive}_20meg_dec gmax_gmin]] \
-            "static ratio at 20 MHz (integrator in reset)" [format %.4f [value ${drive}_20meg_static static_ratio]] \
-            "pinch residual at 1 MHz, worse mode (%)" [format %.3f $pinch] \
-            "lobe_step_max over 1, 2, 5, 10 MHz (.meas / Python)" [format "%.3f / %.3f" $lobe_meas $lobe_python] \
-            "Cin on IN at 1 MHz (fF)" [format %.1f [value ${drive}_cin cin_1meg_ff]] \
-            "W0 at the operating point (uS)" [format %.0f [value ${drive}_cin w0_us]] \
-            "supply current of the periphery (nA)" [format %.3f [expr {1e3 * [value ${drive}_1meg_inc supply_ua]}]] \
-            "DC error into the node, incremental: resistor residue (nA)" [format %.2f $residue] \
-            "DC error: leakage of the node's two switches (nA)" [format %.4f $switches] \
-            "DC error: multiplier-gate switch through Cls (nA)" [format %.2f $gate] \
-            "DC error with an ideal DVCC, sum of the above (nA)" [format %.2f $total] \
-            "DC error: DVCC X offset of 2 mV (nA)" [format %.1f $offset_x] \
-            "DC error: DVCC Z offset of 10 nA (nA)" [format %.1f $offset_z] \
-            "drift of the integrating node (mV/us)" [format %.3f [value $ideal node_drift_mv_per_us]] \
-            "drift of the multiplier gate against the node (mV/us)" [format %.3f [value $ideal gate_drift_mv_per_us]] \
-        ]
+        dict set options $key $value
     }
-    set channel [open [file join $output tt_table.rst] w]
-    puts $channel ".. list-table::\n   :header-rows: 1\n\n   * - Figure at tt, 27 C, 1.8 V\n     - antiphase\n     - bootstrapped"
-    foreach {label antiphase} [dict get $rows antiphase] {label2 bootstrap} [dict get $rows bootstrap] {
-        puts $channel "   * - $label\n     - $antiphase\n     - $bootstrap"
+    set workers [dict get $options -workers]
+    set output [file normalize [dict get $options -out]]
+    file mkdir $output
+    set pending [runs_of [dict get $options -set]]
+    set total [expr {[llength $pending] / 2}]
+    set running 0
+    set failures 0
+    set results {}
+    puts "run: [dict get $options -set], $total runs on $workers workers into $output"
+    launch
+    vwait done
+    if {$failures > 0} {
+        puts "run: $failures of $total runs failed"
+        exit 1
+    }
+
+    # Compare .meas with the Python figures within 1%
+    set compared {}
+    set worst 0.0
+    cd $root
+    foreach name [lsort [dict keys $results]] {
+        set run [dict get $results $name]
+        set settings [dict get $run settings]
+        set meas [dict get $run meas]
+        if {[dict get $settings deck] ne "loop"} {
+            dict set results $name python {}
+            continue
+        }
+        set mode [expr {[dict get $settings inc] ? "inc" : "dec"}]
+        set common [list --frequency [hertz [dict get $settings freq]] --start [dict get $meas measure_start] \
+            --v v(in) --ref v(vref) --i i(vsense)]
+        if {[dict get $settings static]} {
+            set python [python_figures $name [list static {*}$common]]
+            set pairs {static_ratio static_ratio}
+        } else {
+            set python [python_figures $name [list loop --mode $mode {*}$common]]
+            set pairs {gmax_gmin gmax_gmin pinch_pct pinch_pct lobe_pos lobe_pos lobe_neg lobe_neg}
+        }
+        foreach {measured computed} $pairs {
+            set a [dict get $meas $measured]
+            set b [dict get $python $computed]
+            set difference [difference $measured $a $b]
+            set worst [expr {max($worst, $difference)}]
+            dict set compared $name $measured [list $a $b $difference]
+        }
+        dict set results $name python $python
+    }
+
+    puts [format "run: largest difference between .meas and Python: %.3f%%" [expr {100 * $worst}]]
+
+    if {[dict get $options -set] eq "tt"} {
+        set rows {}
+        foreach drive {antiphase bootstrap} {
+            lassign [lobe_step_max $drive] lobe_meas lobe_python
+            set difference [expr {abs($lobe_meas - $lobe_python) / max($lobe_meas, $lobe_python)}]
+            if {$difference > 0.01} {
+                puts "run: lobe_step_max of $drive differs: .meas $lobe_meas, Python $lobe_python"
+                set worst [expr {max($worst, $difference)}]
+            }
+            set ideal ${drive}_1meg_inc
+            # Currents into the integrating node in the incremental run with an ideal DVCC.  The
+            # switch senses count current out of the node, and the gate switch's current reaches
+            # the node through the level-shift capacitor.
+            set residue [value $ideal iz_na]
+            set switches [expr {-[value $ideal reset_switch_na] - [value $ideal move_switch_na]}]
+            set gate [value $ideal gate_switch_na]
+            set total [expr {$residue + $switches + $gate}]
+            set offset_x [expr {[value ${drive}_1meg_vos iz_na] - [value $ideal iz_na]}]
+            set offset_z [expr {[value ${drive}_1meg_ioff iz_na] - [value $ideal iz_na]}]
+            set pinch [expr {max([value ${drive}_1meg_inc pinch_pct], [value ${drive}_1meg_dec pinch_pct])}]
+            dict set rows $drive [list \
+                "d at 1 MHz (from Gmax/Gmin, incremental)" [format %.3f [ratio_to_d [value ${drive}_1meg_inc gmax_gmin]]] \
+                "Gmax/Gmin at 1 MHz, incremental / decremental" [format "%.3f / %.3f" [value ${drive}_1meg_inc gmax_gmin] [value ${drive}_1meg_dec gmax_gmin]] \
+                "Gmax/Gmin at 20 MHz, incremental / decremental" [format "%.4f / %.4f" [value ${drive}_20meg_inc gmax_gmin] [value ${drive}_20meg_dec gmax_gmin]] \
+                "static ratio at 20 MHz (integrator in reset)" [format %.4f [value ${drive}_20meg_static static_ratio]] \
+                "pinch residual at 1 MHz, worse mode (%)" [format %.3f $pinch] \
+                "lobe_step_max over 1, 2, 5, 10 MHz (.meas / Python)" [format "%.3f / %.3f" $lobe_meas $lobe_python] \
+                "Cin on IN at 1 MHz (fF)" [format %.1f [value ${drive}_cin cin_1meg_ff]] \
+                "W0 at the operating point (uS)" [format %.0f [value ${drive}_cin w0_us]] \
+                "supply current of the periphery (nA)" [format %.3f [expr {1e3 * [value ${drive}_1meg_inc supply_ua]}]] \
+                "DC error into the node, incremental: resistor residue (nA)" [format %.2f $residue] \
+                "DC error: leakage of the node's two switches (nA)" [format %.4f $switches] \
+                "DC error: multiplier-gate switch through Cls (nA)" [format %.2f $gate] \
+                "DC error with an ideal DVCC, sum of the above (nA)" [format %.2f $total] \
+                "DC error: DVCC X offset of 2 mV (nA)" [format %.1f $offset_x] \
+                "DC error: DVCC Z offset of 10 nA (nA)" [format %.1f $offset_z] \
+                "drift of the integrating node (mV/us)" [format %.3f [value $ideal node_drift_mv_per_us]] \
+                "drift of the multiplier gate against the node (mV/us)" [format %.3f [value $ideal gate_drift_mv_per_us]] \
+            ]
+        }
+        set channel [open [file join $output tt_table.rst] w]
+        puts $channel ".. list-table::\n   :header-rows: 1\n\n   * - Figure at tt, 27 C, 1.8 V\n     - antiphase\n     - bootstrapped"
+        foreach {label antiphase} [dict get $rows antiphase] {label2 bootstrap} [dict get $rows bootstrap] {
+            puts $channel "   * - $label\n     - $antiphase\n     - $bootstrap"
+        }
+        close $channel
+        puts "run: table in [file join $output tt_table.rst]"
+    }
+
+    # Write the figures of every run
+    set channel [open [file join $output figures.txt] w]
+    foreach name [lsort [dict keys $results]] {
+        set run [dict get $results $name]
+        puts $channel "$name [dict get $run settings]"
+        foreach {figure value} [dict get $run meas] {
+            puts $channel "    meas $figure = $value"
+        }
+        foreach {figure value} [dict get $run python] {
+            puts $channel "    python $figure = $value"
+        }
     }
     close $channel
-    puts "run: table in [file join $output tt_table.rst]"
-}
-
-# Write the figures of every run
-set channel [open [file join $output figures.txt] w]
-foreach name [lsort [dict keys $results]] {
-    set run [dict get $results $name]
-    puts $channel "$name [dict get $run settings]"
-    foreach {figure value} [dict get $run meas] {
-        puts $channel "    meas $figure = $value"
+    puts "run: figures in [file join $output figures.txt]"
+    if {$worst > 0.01} {
+        puts "run: .meas and Python differ by more than 1%"
+        exit 1
     }
-    foreach {figure value} [dict get $run python] {
-        puts $channel "    python $figure = $value"
-    }
+    exit 0
 }
-close $channel
-puts "run: figures in [file join $output figures.txt]"
-if {$worst > 0.01} {
-    puts "run: .meas and Python differ by more than 1%"
-    exit 1
-}
-exit 0
