@@ -62,8 +62,10 @@ block is built.
        from a second X output or a bootstrapped second gate and n-well
        (residue below 0.1% at tt, sf and ff).
      - The active resistor primitive's ``actres_even_order`` row with the
-       synapse's drive (row written in the locked limits, not yet run). The
-       drift figure of the bias-scheme study.
+       synapse's drive (row written in the locked limits, not yet run). At tt
+       the bias-scheme study (``make study-tt``) gives a residue of 0.49 nA
+       into the integrating node with the antiphase drive and 12 nA with the
+       bootstrapped drive. The corners follow in the study's second part.
    * - 4
      - No plain switch can reset and hold a node below VSS. A minimum NMOS
        with its gate at VSS leaks 7 nA to 95 nA at 125 C and drifts the
@@ -99,7 +101,9 @@ block is built.
        the DVCC input and every switch. The mode selection is kept off IN,
        W0 is large and the Y pair is the smallest that the offset allows.
      - The ``lobe_area_falling`` row, written in the locked limits, not yet
-       run. The synapse release (sweep bench) and the bias-scheme study.
+       run. At tt the bias-scheme study (``make study-tt``) gives Cin = 26 fF,
+       x = 0.0043 and lobe_step_max of 0.65 and 0.76 for the two drives. The
+       synapse release (sweep bench) and the study's corners follow.
    * - 8
      - Input capacitance that depends on voltage reads as memory at 20 MHz.
        With the integrator disabled, a W=8 L=2 Y pair gave a ratio of 1.05
@@ -109,7 +113,9 @@ block is built.
        pair. A static 20 MHz figure with the integrator held in reset is
        printed beside the row.
      - The ``gmax_gmin_20mhz`` row, written in the locked limits, not yet
-       run. The synapse release (sweep bench).
+       run. At tt the bias-scheme study (``make study-tt``) reads a static
+       ratio of 1.018 with the W=4 L=0.15 multiplier. The synapse release
+       (sweep bench).
    * - 9
      - A release at zero phase makes the flux one-sided. At d = 0.091 the
        incremental ratio is 1.18 and the decremental 20 MHz ratio 1.051, and
@@ -117,7 +123,9 @@ block is built.
      - Serious
      - The integrating node is released at a positive peak of v. Every corner
        bench runs both modes and reports the worse.
-     - The synapse release (loop and sweep benches).
+     - The study's sequencer releases the node on a PEAK strobe at the
+       positive peak, and ``make study-tt`` runs both modes at tt. The
+       synapse release (loop and sweep benches).
    * - 10
      - The run count of the locked grid came to about 190 CPU-minutes,
        against the 80 that 20 minutes on eight cores allow.
@@ -148,9 +156,9 @@ block is built.
      - Minor
      - Lobe areas are signed, and a reversed or zero lobe prints
        lobe_step_max = 10, which fails.
-     - The synapse release (measurement tests with a reversed and a zero
-       lobe). The locked ``lobe_area_falling`` row already counts such a
-       lobe as not falling.
+     - ``tests/test_measure.py`` and ``tests/test_study.py`` hold a reversed
+       and a zero lobe to lobe_step_max = 10. The locked
+       ``lobe_area_falling`` row counts such a lobe as not falling.
    * - 14
      - An opened integrating capacitor rails the node and can void the slope
        measure, and a clamped X current may still pass the 1 MHz row. Neither
@@ -175,7 +183,9 @@ block is built.
      - A 25 nA budget for systematic DC error at every corner, with mismatch
        judged by the Monte Carlo rows. Filed case 4 below keeps the mismatch
        part open.
-     - The drift figure of the bias-scheme study.
+     - At tt the bias-scheme study (``make study-tt``) splits the DC error by
+       source: 0.65 nA with an ideal DVCC and the antiphase drive, 18 nA from
+       2 mV of X offset and 9.6 nA from 10 nA of Z offset. The corners follow.
    * - 17
      - The area budget left out the resistor's coupling capacitor (about
        0.5 pF).
@@ -193,8 +203,10 @@ block is built.
        multiplier), with a long switch whose gate is held at VSS. The
        level-shift capacitor is sized for at most 2 mV/us at ff and sf,
        125 C, 1.98 V.
-     - The drift bench of the bias-scheme study. The synapse release (hold
-       row, written in the locked limits, not yet run).
+     - At tt the bias-scheme study (``make study-tt``) reads 0.13 mV/us of
+       gate drift. The drift bench at ff and sf, 125 C, 1.98 V comes with the
+       study's second part. The synapse release (hold row, written in the
+       locked limits, not yet run).
    * - 19
      - Four passages still gave the old reset levels, so a model built from
        the memductance expression would miss W0 by 2.3 times.

@@ -28,7 +28,8 @@ line of `SIGNOFF OPEN` means that everything that failed is on the pending list.
 |---|---|
 | `make` | builds every primitive instance of `primitives/sweep.tcl` into `build/` as `.mag`, `.gds` and `.spice` |
 | `make check-layout` | checks the rings and dummies of every built instance (the user guide's chapter Layout check) |
-| `make test` | builds, runs the layout check and the tests (`pytest`), and runs `signoff run` on every configuration in `signoff/` |
+| `make test` | builds, runs the layout check, the study's smoke run and the tests (`pytest`), and runs `signoff run` on every configuration in `signoff/` |
+| `make study-tt` | runs the bias-scheme study at the typical point (`WORKERS` runs at once) |
 
 CI runs `bash .ci/run`, which installs the packages it uses, checks the tools
 and calls `make test` with an empty HOME.
@@ -96,7 +97,8 @@ that names it, and no file of that cell is written.
 | `primitives` | the sweep of instances and the batch build |
 | `checks` | the layout check |
 | `benches/primitives` | ngspice testbenches of the primitives |
+| `measure` | Python measurement of ngspice raw files (`python3 -m measure`) |
 | `signoff` | sign-off configurations, the locked limits and the pending list |
 | `tests` | pytest, with inputs in `tests/cases` and planted faults in `tests/faults` |
-| `study` | runs behind the figures of the design review |
+| `study` | the bias-scheme study (DVCC macro-model, synapse periphery, sequencer, testbenches, run driver) and the runs behind the design review |
 | `doc` | user guide, CI cost and design review |
