@@ -3,12 +3,13 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 WORKERS ?= 2
+STUDY_SETS = tt corners options mismatch dcsplit
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS = signoff/primitives.toml
 
 export PDK_ROOT
 
-.PHONY: all primitives check-layout study-smoke study-tt test pytest signoff clean
+.PHONY: all primitives check-layout study-smoke $(addprefix study-,$(STUDY_SETS)) test pytest signoff clean
 
 all: primitives
 
@@ -28,11 +29,11 @@ check-layout:
 # Smoke run of the bias-scheme study: tt, 1 MHz, incremental
 study-smoke:
 	@tclsh study/run.tcl -set smoke -workers 1 -out build/study-smoke
-	@grep -h -e '^smoke' -e 'python' build/study-smoke/figures.txt
+	@grep -h -e ' deck loop ' -e 'python' build/study-smoke/figures.txt
 
-# Typical point of the bias-scheme study, both drives (not run in CI)
-study-tt:
-	tclsh study/run.tcl -set tt -workers $(WORKERS) -out build/study
+# Bias-scheme study sets (not run in CI), each into build/study/SET
+$(addprefix study-,$(STUDY_SETS)):
+	tclsh study/run.tcl -set $(@:study-%=%) -workers $(WORKERS)
 
 test: primitives check-layout study-smoke pytest signoff
 

@@ -1,14 +1,14 @@
 synapse study input capacitance
 
 * The sequencer is replaced by fixed levels in the state of operation with the
-* integrator held at VREF.  The multiplier gate is tied to VP through its
-* switch, and VP is set to the level that the gate reaches after the move
-* (-0.3 V), so the multiplier sees its operating source-gate voltage.
-.param vdd=1.8 vp=-0.3 vref_level=0.9 xref_level=1.2
+* integrator held at its move level.  The multiplier gate is tied to VGR
+* through its switch, and VGR is set to the level that the gate reaches after
+* the move, so the multiplier sees its operating source-gate voltage.
+.param vdd=1.8 vp=0 greset=0 vref_level=0.9 xref_level=1.2
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
-.options reltol=1e-4
+.options reltol=1e-5
 .include synapse_study.sp
 
 * supplies, references and switch levels
@@ -16,6 +16,7 @@ vvdd vdd 0 {vdd}
 vvref vref 0 {vref_level}
 vxref xref 0 {xref_level}
 vvp vp 0 {vp}
+vvgr vgr 0 {vp+greset-(xref_level-vref_level)}
 vinc inc 0 {vdd}
 vrg rg 0 {vdd}
 vrgb rgb 0 0
@@ -30,8 +31,8 @@ vyinb yinb 0 0
 vsig source vref dc 0 ac 1
 vsense source in 0
 
-* the run driver may change the drive to synapse_bootstrap
-xsyn in vref xref vp inc vdd 0 rg rgb rx rxb mv mvb yin yinb synapse_antiphase
+* the run driver may change the cell to synapse_bootstrap or synapse_fallback
+xsyn in vref xref vp vgr inc vdd 0 rg rgb rx rxb mv mvb yin yinb synapse_antiphase
 
 .control
 set num_threads=1

@@ -1,7 +1,7 @@
 synapse study loop at one frequency and mode
 
 * run settings
-.param freq=1meg inc=1 static=0 amplitude=0.2 vdd=1.8 vp=0
+.param freq=1meg inc=1 static=0 amplitude=0.2 vdd=1.8 vp=0 greset=0
 .param vref_level=0.9 xref_level=1.2 points=600
 .param period={1/freq}
 .param trelease={(ceil(1.875u*freq-0.25)+0.25)/freq}
@@ -9,7 +9,7 @@ synapse study loop at one frequency and mode
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
-.options reltol=1e-4
+.options reltol=1e-5
 .include synapse_study.sp
 .include sequencer.sp
 
@@ -18,6 +18,7 @@ vvdd vdd 0 {vdd}
 vvref vref 0 {vref_level}
 vxref xref 0 {xref_level}
 vvp vp 0 {vp}
+vvgr vgr 0 {vp+greset}
 vinc inc 0 {inc*vdd}
 
 * input about VREF, zero at t = 0, current sensed into IN
@@ -29,8 +30,8 @@ vclk clk 0 pulse(0 {vdd} 125n 1n 1n 124n 250n)
 vpeak peak 0 pulse(0 {vdd*(1-static)} {0.25/freq} 0.1n 0.1n {0.1/freq} {1/freq})
 xseq clk peak rg rgb rx rxb mv mvb yin yinb sequencer level={vdd}
 
-* the run driver may change the drive to synapse_bootstrap
-xsyn in vref xref vp inc vdd 0 rg rgb rx rxb mv mvb yin yinb synapse_antiphase
+* the run driver may change the cell to synapse_bootstrap or synapse_fallback
+xsyn in vref xref vp vgr inc vdd 0 rg rgb rx rxb mv mvb yin yinb synapse_antiphase
 
 * window of the second full period after release, read back in .control
 vwindow window 0 {trelease+period}
@@ -38,8 +39,8 @@ vperiod periodnode 0 {period}
 vmode modenode 0 {inc}
 
 .tran {period/points} {tstop} 0 {period/points}
-.save v(in) v(vref) i(vsense) i(vvdd) v(window) v(periodnode) v(modenode) v(xsyn.xcore.vc) v(xsyn.xcore.g)
-+ i(v.xsyn.xcore.vzsense) i(v.xsyn.xcore.vrxsense) i(v.xsyn.xcore.vmvsense) i(v.xsyn.xcore.xsg.vleak) v(mv) v(rg)
+.save v(in) v(vref) i(vsense) i(vvdd) v(window) v(periodnode) v(modenode) v(xsyn.vc) v(xsyn.g)
++ i(v.xsyn.xcore.vzsense) i(v.xsyn.xcore.vrxsense) i(v.xsyn.xcore.vmvsense) i(v.xsyn.vgatesense) v(mv) v(rg)
 
 .control
 set num_threads=1
@@ -91,15 +92,17 @@ let supply_ua = supply * 1e6
 meas tran iz_mean avg i(v.xsyn.xcore.vzsense) from=$&start to=$&stop
 meas tran irx_mean avg i(v.xsyn.xcore.vrxsense) from=$&start to=$&stop
 meas tran imv_mean avg i(v.xsyn.xcore.vmvsense) from=$&start to=$&stop
-meas tran ileak_gate avg i(v.xsyn.xcore.xsg.vleak) from=$&start to=$&stop
+meas tran ileak_gate avg i(v.xsyn.vgatesense) from=$&start to=$&stop
 
 * drift of the integrating node and of the multiplier gate against it
-let vc = v(xsyn.xcore.vc)
-let gate_to_node = v(xsyn.xcore.g) - v(xsyn.xcore.vc)
+let vc = v(xsyn.vc)
+let gate_to_node = v(xsyn.g) - v(xsyn.vc)
 meas tran vc_begin find vc at=$&start
 meas tran vc_end find vc at=$&stop
 meas tran gate_begin find gate_to_node at=$&start
 meas tran gate_end find gate_to_node at=$&stop
+meas tran vc_low min vc from=$&start to=$&stop
+meas tran vc_high max vc from=$&start to=$&stop
 let node_drift = (vc_end - vc_begin) / v(periodnode)[0] * 1e-3
 let gate_drift = (gate_end - gate_begin) / v(periodnode)[0] * 1e-3
 
@@ -123,6 +126,8 @@ echo "move_switch_na = $&mv_na"
 echo "gate_switch_na = $&gate_na"
 echo "node_drift_mv_per_us = $&node_drift"
 echo "gate_drift_mv_per_us = $&gate_drift"
-write loop.raw time v(in) v(vref) i(vsense) i(vvdd) v(xsyn.xcore.vc) v(xsyn.xcore.g) v(mv) v(rg)
+echo "node_low = $&vc_low"
+echo "node_high = $&vc_high"
+write loop.raw time v(in) v(vref) i(vsense) i(vvdd) v(xsyn.vc) v(xsyn.g) v(mv) v(rg)
 .endc
 .end
