@@ -15,8 +15,8 @@ Cost
 
 The budget for the whole of CI is 100 CPU-minutes, so that a machine with two
 cores finishes within 60 minutes. The figures below were measured on a clean
-clone of commit 6bb08e1, on an 8-core machine of the project's kind. The
-two-core figures were taken on the same machine with the run held to two cores
+clone of commit 47c6a2a, on an 8-core machine of the project's kind. The
+two-core figure was taken on the same machine with the run held to two cores
 by ``taskset -c 0,1``. CPU time is user plus system time from
 ``/usr/bin/time``.
 
@@ -29,25 +29,19 @@ by ``taskset -c 0,1``. CPU time is user plus system time from
      - CPU time
    * - ``HOME=$(mktemp -d) /usr/bin/time bash .ci/run``
      - 8
-     - 56 s
-     - 1.5 min
+     - 67 s
+     - 1.7 min
    * - ``HOME=$(mktemp -d) /usr/bin/time taskset -c 0,1 bash .ci/run``
      - 2
-     - 70 s
-     - 1.5 min
-   * - ``/usr/bin/time signoff run signoff/primitives.toml``
-     - 8
-     - 8 s
-     - 0.7 min
-   * - ``/usr/bin/time taskset -c 0,1 signoff run signoff/primitives.toml``
-     - 2
-     - 23 s
-     - 0.7 min
+     - 91 s
+     - 1.8 min
 
-CI uses about 2% of its budget. Most of the time goes to the tests (about
-41 s on eight cores, of which the layout check's cases and the offset bench's
-sign test, which loads the PDK's models in ngspice, take the most) and, in
-the sign-off run, to the 85 simulations of the pair's spec rows (40 mismatch
-samples and 45 corner points), drc and lvs of 15 instances, and the planted
-guard-ring gap, which rebuilds the instances and runs the layout check in a
-copy of the project.
+The sign-off run of the primitives alone took 8 s and 0.7 CPU-minutes on
+eight cores, and 23 s on two, on commit 6bb08e1. CI uses about 2% of its
+budget. Most of the time goes to the tests (about 47 s on eight cores, most of
+it in the layout check's cases, the offset bench's sign test and the study's
+smoke run, each of which loads the PDK's models in ngspice), to the study's
+smoke run in ``make test`` and, in the sign-off run, to the 85 simulations of
+the pair's spec rows, drc and lvs of 15 instances, and the planted guard-ring
+gap, which rebuilds the instances and runs the layout check in a copy of the
+project. The study's sets other than the smoke run are not part of CI.

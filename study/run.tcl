@@ -2,7 +2,7 @@
 # Bias-scheme study runs
 #
 # Usage: tclsh study/run.tcl ?-workers N? ?-set NAME? ?-out FOLDER?
-# Sets: smoke, tt, corners, options, mismatch, dcsplit.  Each run gets a
+# Sets: smoke, tt, corners, options, mismatch, drift, dcsplit.  Each run gets a
 # folder of its own under FOLDER (build/study/SET), a copy of study/loop.sp or
 # study/cin.sp with its cell, corner, temperature and parameters set, one
 # ngspice thread, and the Python measurement of its raw file beside the .meas
@@ -79,7 +79,7 @@ proc run {cell point args} {
         append name _[dict get $settings freq]
         append name [expr {[dict get $settings static] ? "_static" : ([dict get $settings inc] ? "_inc" : "_dec")}]
     }
-    foreach key {greset vos ioff seed} {
+    foreach key {greset vos ioff lsw cls seed} {
         if {[dict exists $settings $key] && [dict get $settings $key] ne "0"} {
             append name _$key[string map {- m . p} [dict get $settings $key]]
         }
@@ -151,6 +151,15 @@ proc runs_of {set} {
                 }
             }
         }
+        drift {
+            foreach point {{ff_cap_low 125 1.98} {sf_cap_high 125 1.98}} {
+                foreach lsw {4 6 8} {
+                    foreach cls {25 32} {
+                        lappend runs {*}[run antiphase $point lsw $lsw cls $cls]
+                    }
+                }
+            }
+        }
         dcsplit {
             foreach cell {antiphase bootstrap} {
                 foreach point {{tt 27 1.8} {ff_cap_low 125 1.98} {sf_cap_high 125 1.98}} {
@@ -208,8 +217,8 @@ proc write_deck {folder settings} {
             temp {
                 set count [regsub -line {^\.temp \S+$} $text ".temp $value" text]
             }
-            vos - ioff {
-                set count [regsub -line {^(xsyn .* synapse_\w+)$} $text "\\1 $key=$value" text]
+            vos - ioff - lsw - cls {
+                set count [regsub -line {^(xsyn .* synapse_\w+.*)$} $text "\\1 $key=$value" text]
             }
             default {
                 set count [regsub -line "^(\\.param .*\\m$key=)\\S+" $text "\\1$value" text]
@@ -606,6 +615,25 @@ proc table_mismatch {} {
     }
 }
 
+# Drift of the multiplier gate against the node for switch lengths and Cls
+proc table_drift {} {
+    global output
+    set rows {}
+    foreach point {{ff_cap_low 125 1.98} {sf_cap_high 125 1.98}} {
+        foreach lsw {4 6 8} {
+            foreach cls {25 32} {
+                set name [name_of antiphase $point lsw $lsw cls $cls]
+                lassign $point corner temp vdd
+                lappend rows [list "$corner, $temp C, $vdd V" "W=0.42 L=$lsw" "${cls} x $cls um" \
+                    [format %.2f [value $name gate_switch_na]] [format %.3f [value $name gate_drift_mv_per_us]] \
+                    [format %.3f [value $name gmax_gmin]]]
+            }
+        }
+    }
+    rst_table [file join $output drift.rst] \
+        {Point "gate switch" Cls "switch current (nA)" "gate drift (mV/us)" "Gmax/Gmin 1 MHz inc"} $rows
+}
+
 # DC error into the integrating node by source
 proc table_dcsplit {} {
     global output
@@ -700,6 +728,7 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         corners {table_corners}
         options {table_options}
         mismatch {table_mismatch}
+        drift {table_drift}
         dcsplit {table_dcsplit}
     }
     if {$worst > 0.01 || $lobe_mismatches > 0} {

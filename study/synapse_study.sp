@@ -46,14 +46,14 @@ xmult in g vref vref sky130_fd_pr__pfet_01v8 w={wm} l={lm}
 .ends synapse_core
 
 .subckt synapse_antiphase in vref xref vp vgr inc vdd vss rg rgb rx rxb mv mvb yin yinb
-+ wm=4 lm=0.15 cint=45 cls=25 vos=0 ioff=0 gain_error=0 wr=1 lr=8
++ wm=4 lm=0.15 cint=45 cls=32 lsw=4 vos=0 ioff=0 gain_error=0 wr=1 lr=8
 xcore in in vref xref vref inc vdd vss rx rxb mv mvb x xb vc g synapse_core
 + wm={wm} lm={lm} cint={cint} vos={vos} ioff={ioff} gain_error={gain_error}
 
 * multiplier gate through the level-shift capacitor, reset to VGR
 xcls vc g sky130_fd_pr__cap_mim_m3_1 w={cls} l={cls}
 vgatesense vgr gatereset 0
-xsg gatereset g rg vdd study_isoswitch
+xsg gatereset g rg vdd study_isoswitch length={lsw}
 
 * resistor
 xr1 x vp xb xref sky130_fd_pr__pfet_01v8 w={wr} l={lr}
@@ -61,7 +61,7 @@ xr2 x vp xb xref sky130_fd_pr__pfet_01v8 w={wr} l={lr}
 .ends synapse_antiphase
 
 .subckt synapse_bootstrap in vref xref vp vgr inc vdd vss rg rgb rx rxb mv mvb yin yinb
-+ wm=4 lm=0.15 cint=45 cls=25 vos=0 ioff=0 gain_error=0 wr=1 lr=4 cb=16 cn=16 cwell=20f
++ wm=4 lm=0.15 cint=45 cls=32 lsw=4 vos=0 ioff=0 gain_error=0 wr=1 lr=4 cb=16 cn=16 cwell=20f
 + wny=12 wpy=24
 xcore in y1 vref xref vref inc vdd vss rx rxb mv mvb x xb vc g synapse_core
 + wm={wm} lm={lm} cint={cint} vos={vos} ioff={ioff} gain_error={gain_error}
@@ -73,13 +73,13 @@ xyref vref y1 yinb yin vdd vss study_tgate wn={wny} wp={wpy}
 * multiplier gate through the level-shift capacitor, reset to VGR
 xcls vc g sky130_fd_pr__cap_mim_m3_1 w={cls} l={cls}
 vgatesense vgr gatereset 0
-xsg gatereset g rg vdd study_isoswitch
+xsg gatereset g rg vdd study_isoswitch length={lsw}
 
 * resistor with its second gate and n-well driven through capacitors
 xr1 x vp xref nw sky130_fd_pr__pfet_01v8 w={wr} l={lr}
 xr2 x b2 xref nw sky130_fd_pr__pfet_01v8 w={wr} l={lr}
 xcb x b2 sky130_fd_pr__cap_mim_m3_1 w={cb} l={cb}
-xsb vp b2 rg vdd study_isoswitch
+xsb vp b2 rg vdd study_isoswitch length={lsw}
 xcn1 x nw sky130_fd_pr__cap_mim_m3_1 w={cn} l={cn}
 xcn2 nw xref sky130_fd_pr__cap_mim_m3_1 w={cn} l={cn}
 xsn nw xref rg rgb vdd vss study_tgate wn=2 wp=4
@@ -91,10 +91,11 @@ cwell nw vss {cwell}
 .subckt synapse_fallback in vref xref vp vgr inc vdd vss rg rgb rx rxb mv mvb yin yinb
 + wm=4 lm=0.15 cint=45 vos=0 ioff=0 gain_error=0 wr=1 lr=8
 * the Z copy's output resistance is referred to the node's level near VSS
-xcore in in vref xref vss inc vdd vss rx rxb mv mvb x xb vc vc synapse_core
+xcore in in vref xref vss inc vdd vss rx rxb mv mvb x xb vc g synapse_core
 + wm={wm} lm={lm} cint={cint} vos={vos} ioff={ioff} gain_error={gain_error} vz=0
 
-* no gate switch, so the testbench's sense of its current reads zero
+* gate on the node; no gate switch, so the testbench's sense of its current reads zero
+vgatewire vc g 0
 vgatesense vgr gatereset 0
 
 * resistor
