@@ -3,7 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 WORKERS ?= 2
-STUDY_SETS = tt corners options mismatch drift dcsplit
+STUDY_SETS = tt corners options mismatch drift dvcc dcsplit
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS = signoff/primitives.toml
 

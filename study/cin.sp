@@ -8,7 +8,7 @@ synapse study input capacitance
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
-.options reltol=1e-5
+.options reltol=1e-5 chgtol=1e-16
 .include synapse_study.sp
 
 * supplies, references and switch levels

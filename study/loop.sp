@@ -9,7 +9,7 @@ synapse study loop at one frequency and mode
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
-.options reltol=1e-5
+.options reltol=1e-5 chgtol=1e-16
 .include synapse_study.sp
 .include sequencer.sp
 
@@ -101,6 +101,9 @@ meas tran vc_begin find vc at=$&start
 meas tran vc_end find vc at=$&stop
 meas tran gate_begin find gate_to_node at=$&start
 meas tran gate_end find gate_to_node at=$&stop
+let vc_offset = (vc - v(vref)) * 1e3
+let settle_time = start - v(periodnode)[0] - 2e-9
+meas tran node_settle find vc_offset at=$&settle_time
 meas tran vc_low min vc from=$&start to=$&stop
 meas tran vc_high max vc from=$&start to=$&stop
 let node_drift = (vc_end - vc_begin) / v(periodnode)[0] * 1e-3
@@ -126,6 +129,7 @@ echo "move_switch_na = $&mv_na"
 echo "gate_switch_na = $&gate_na"
 echo "node_drift_mv_per_us = $&node_drift"
 echo "gate_drift_mv_per_us = $&gate_drift"
+echo "node_settle_mv = $&node_settle"
 echo "node_low = $&vc_low"
 echo "node_high = $&vc_high"
 write loop.raw time v(in) v(vref) i(vsense) i(vvdd) v(xsyn.vc) v(xsyn.g) v(mv) v(rg)

@@ -2,7 +2,7 @@
 # Bias-scheme study runs
 #
 # Usage: tclsh study/run.tcl ?-workers N? ?-set NAME? ?-out FOLDER?
-# Sets: smoke, tt, corners, options, mismatch, drift, dcsplit.  Each run gets a
+# Sets: smoke, tt, corners, options, mismatch, drift, dvcc, dcsplit.  Each run gets a
 # folder of its own under FOLDER (build/study/SET), a copy of study/loop.sp or
 # study/cin.sp with its cell, corner, temperature and parameters set, one
 # ngspice thread, and the Python measurement of its raw file beside the .meas
@@ -79,7 +79,7 @@ proc run {cell point args} {
         append name _[dict get $settings freq]
         append name [expr {[dict get $settings static] ? "_static" : ([dict get $settings inc] ? "_inc" : "_dec")}]
     }
-    foreach key {greset vos ioff lsw cls seed} {
+    foreach key {greset vos ioff lsw cls pole rout gain_error seed} {
         if {[dict exists $settings $key] && [dict get $settings $key] ne "0"} {
             append name _$key[string map {- m . p} [dict get $settings $key]]
         }
@@ -151,6 +151,17 @@ proc runs_of {set} {
                 }
             }
         }
+        dvcc {
+            foreach point {{tt 27 1.8} {sf_cap_high 125 1.98} {fs_cap_low -40 1.98}} {
+                foreach variant {{} {pole 20meg} {pole 100meg} {gain_error -0.03} {gain_error 0.03} {rout 1.6k}} {
+                    foreach freq {1meg 20meg} {
+                        foreach inc {1 0} {
+                            lappend runs {*}[run antiphase $point freq $freq inc $inc {*}$variant]
+                        }
+                    }
+                }
+            }
+        }
         drift {
             foreach point {{ff_cap_low 125 1.98} {sf_cap_high 125 1.98}} {
                 foreach lsw {4 6 8} {
@@ -217,7 +228,7 @@ proc write_deck {folder settings} {
             temp {
                 set count [regsub -line {^\.temp \S+$} $text ".temp $value" text]
             }
-            vos - ioff - lsw - cls {
+            vos - ioff - lsw - cls - pole - rout - gain_error {
                 set count [regsub -line {^(xsyn .* synapse_\w+.*)$} $text "\\1 $key=$value" text]
             }
             default {
@@ -305,7 +316,7 @@ proc finish_run {channel name settings} {
     if {[dict get $settings deck] eq "loop"} {
         set required {measure_start gmax_gmin static_ratio pinch_pct lobe_pos lobe_neg iz_na
             reset_switch_na move_switch_na gate_switch_na node_drift_mv_per_us gate_drift_mv_per_us
-            supply_ua node_low node_high}
+            supply_ua node_settle_mv node_low node_high}
         set computed [expr {[dict get $settings static] ? {static_ratio} : {gmax_gmin pinch_pct lobe_pos lobe_neg}}]
     } else {
         set required {cin_1meg_ff cin_20meg_ff w0_us}
@@ -440,14 +451,16 @@ proc point_figures {cell point} {
         pinch [expr {max([value $inc1 pinch_pct], [value $dec1 pinch_pct])}] \
         residue [value $inc1 iz_na] \
         gate_drift [value $inc1 gate_drift_mv_per_us] \
+        settle [value $inc1 node_settle_mv] \
         node_low [expr {min([value $inc1 node_low], [value $dec1 node_low])}] \
         node_high [expr {max([value $inc1 node_high], [value $dec1 node_high])}]]
     return $figures
 }
 
 proc rst_table {path header rows} {
+    global set
     set channel [open $path w]
-    puts $channel ".. list-table::\n   :header-rows: 1\n"
+    puts $channel ".. Written by study/run.tcl -set $set\n\n.. list-table::\n   :header-rows: 1\n"
     foreach row [concat [list $header] $rows] {
         set first 1
         foreach cell $row {
@@ -526,6 +539,7 @@ proc table_corners {} {
                     [format %.0f [value $cin w0_us]] \
                     [format %.2f [dict get $figures residue]] \
                     [format %.3f [dict get $figures gate_drift]] \
+                    [format %.3f [dict get $figures settle]] \
                     [format "%.3f to %.3f" [dict get $figures node_low] [dict get $figures node_high]]]
                 if {$group eq "locked"} {
                     foreach {key figure} {gg1 gg1_inc gg1 gg1_dec gg20 gg20_inc gg20 gg20_dec static20 static20 \
@@ -538,7 +552,8 @@ proc table_corners {} {
         }
         rst_table [file join $output corners_$cell.rst] \
             {Point d "Gmax/Gmin 1 MHz inc / dec" "Gmax/Gmin 20 MHz inc / dec" "static 20 MHz" "pinch (%)" \
-             lobe_step_max "Cin (fF)" "W0 (uS)" "residue (nA)" "gate drift (mV/us)" "node range (V)"} $rows
+             lobe_step_max "Cin (fF)" "W0 (uS)" "residue (nA)" "gate drift (mV/us)" "node at release (mV from VREF)" \
+             "node range (V)"} $rows
         set worst {}
         foreach {key pick label} {gg1 min "least Gmax/Gmin at 1 MHz" gg20 max "greatest Gmax/Gmin at 20 MHz" \
                 static20 max "greatest static ratio at 20 MHz" pinch max "greatest pinch residual (%)" \
@@ -613,6 +628,27 @@ proc table_mismatch {} {
                 {Seed "Gmax/Gmin 1 MHz inc" "Gmax/Gmin 1 MHz dec" "pinch (%)" "DC into node, inc (nA)"} $rows
         }
     }
+}
+
+# Gmax/Gmin against the DVCC's pole, X tracking and X output resistance
+proc table_dvcc {} {
+    global output
+    set rows {}
+    foreach variant {{} {pole 20meg} {pole 100meg} {gain_error -0.03} {gain_error 0.03} {rout 1.6k}} \
+            label {"as in the study (50 MHz, gain 1, 1 kohm)" "pole at 20 MHz" "pole at 100 MHz" \
+                   "X and Z gain 0.97" "X and Z gain 1.03" "X output 1.6 kohm"} {
+        set row [list $label]
+        foreach point {{tt 27 1.8} {sf_cap_high 125 1.98} {fs_cap_low -40 1.98}} {
+            set low [expr {min([value [name_of antiphase $point {*}$variant] gmax_gmin], \
+                [value [name_of antiphase $point inc 0 {*}$variant] gmax_gmin])}]
+            set high [expr {max([value [name_of antiphase $point freq 20meg {*}$variant] gmax_gmin], \
+                [value [name_of antiphase $point freq 20meg inc 0 {*}$variant] gmax_gmin])}]
+            lappend row [format "%.3f / %.4f" $low $high]
+        }
+        lappend rows $row
+    }
+    rst_table [file join $output dvcc.rst] \
+        {"DVCC macro-model" "tt, 27 C, 1.8 V" "sf_cap_high, 125 C, 1.98 V" "fs_cap_low, -40 C, 1.98 V"} $rows
 }
 
 # Drift of the multiplier gate against the node for switch lengths and Cls
@@ -729,6 +765,7 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         options {table_options}
         mismatch {table_mismatch}
         drift {table_drift}
+        dvcc {table_dvcc}
         dcsplit {table_dcsplit}
     }
     if {$worst > 0.01 || $lobe_mismatches > 0} {
