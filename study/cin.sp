@@ -26,13 +26,15 @@ vmv mv 0 {vdd}
 vmvb mvb 0 0
 vyin yin 0 {vdd}
 vyinb yinb 0 0
+vzc zc 0 0
+vzcb zcb 0 {vdd}
 
 * small signal on IN about VREF
 vsig source vref dc 0 ac 1
 vsense source in 0
 
 * the run driver may change the cell to synapse_bootstrap or synapse_fallback
-xsyn in vref xref vp vgr inc vdd 0 rg rgb rx rxb mv mvb yin yinb synapse_antiphase
+xsyn in vref xref vp vgr inc vdd 0 rg rgb rx rxb mv mvb yin yinb zc zcb synapse_antiphase
 
 .control
 set num_threads=1

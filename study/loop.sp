@@ -28,10 +28,10 @@ vsense source in 0
 * sequencer clock and peak strobe; static runs never release the integrator
 vclk clk 0 pulse(0 {vdd} 125n 1n 1n 124n 250n)
 vpeak peak 0 pulse(0 {vdd*(1-static)} {0.25/freq} 0.1n 0.1n {0.1/freq} {1/freq})
-xseq clk peak rg rgb rx rxb mv mvb yin yinb sequencer level={vdd}
+xseq clk peak rg rgb rx rxb mv mvb yin yinb zc zcb sequencer level={vdd}
 
 * the run driver may change the cell to synapse_bootstrap or synapse_fallback
-xsyn in vref xref vp vgr inc vdd 0 rg rgb rx rxb mv mvb yin yinb synapse_antiphase
+xsyn in vref xref vp vgr inc vdd 0 rg rgb rx rxb mv mvb yin yinb zc zcb synapse_antiphase
 
 * window of the second full period after release, read back in .control
 vwindow window 0 {trelease+period}

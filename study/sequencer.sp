@@ -10,8 +10,9 @@
 * T3  IN connected to Y1 (YIN high), so X moves off XREF only after the
 *     bootstrap switches are open
 * T4  integrating node moved from XREF to VREF (RX low, MV high)
-* T8  release armed, MV falls at the next PEAK edge
-.subckt sequencer clk peak rg rgb rx rxb mv mvb yin yinb level=1.8
+* T8  release armed, MV falls and ZC rises at the next PEAK edge; until then
+*     the Z copy goes to the node's run level, not through the node's switches
+.subckt sequencer clk peak rg rgb rx rxb mv mvb yin yinb zc zcb level=1.8
 
 * inputs
 abridge [clk peak] [dclk dpeak] input_bridge
@@ -38,6 +39,6 @@ amoven moving movingn inverter
 .model inverter d_inverter(rise_delay=1n fall_delay=1n)
 
 * switch drive
-aout [t2n t2 t4n t4 moving movingn t3 t3n] [rg rgb rx rxb mv mvb yin yinb] output_bridge
+aout [t2n t2 t4n t4 moving movingn t3 t3n released releasedn] [rg rgb rx rxb mv mvb yin yinb zc zcb] output_bridge
 .model output_bridge dac_bridge(out_low=0 out_high={level} t_rise=1n t_fall=1n)
 .ends sequencer

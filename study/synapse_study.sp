@@ -27,13 +27,17 @@ vleak a channel 0
 xn channel en node node sky130_fd_pr__nfet_01v8 w={width} l={length}
 .ends study_isoswitch
 
-.subckt synapse_core in y1 vref xref vmove inc vdd vss rx rxb mv mvb x xb vc g
+.subckt synapse_core in y1 vref xref vmove inc vdd vss rx rxb mv mvb zc zcb x xb vc g
 + wm=4 lm=0.15 cint=45 wnr=12 wpr=24 vos=0 ioff=0 gain_error=0 vz=0.9 pole=50meg rout=1k
 
 * DVCC
 xdvcc y1 vref x xb xref zout inc vdd vss dvcc_macro vos={vos} ioff={ioff} gain_error={gain_error} vz={vz}
 + pole={pole} rout={rout}
-vzsense zout vc 0
+* Z into the node once it is released, to the run level before, so that the
+* node's switches carry no signal current while they hold it
+xzc zout zside zc zcb vdd vss study_tgate wn=1 wp=2
+vzsense zside vc 0
+xzd zout vmove zcb zc vdd vss study_tgate wn=1 wp=2
 
 * integrating capacitor and its reset to XREF, then to the move level
 xcint vc vss sky130_fd_pr__cap_mim_m3_1 w={cint} l={cint}
@@ -46,9 +50,9 @@ xmv mvside vmove mv mvb vdd vss study_tgate wn={wnr} wp={wpr}
 xmult in g vref vref sky130_fd_pr__pfet_01v8 w={wm} l={lm}
 .ends synapse_core
 
-.subckt synapse_antiphase in vref xref vp vgr inc vdd vss rg rgb rx rxb mv mvb yin yinb
+.subckt synapse_antiphase in vref xref vp vgr inc vdd vss rg rgb rx rxb mv mvb yin yinb zc zcb
 + wm=4 lm=0.15 cint=45 cls=32 lsw=4 vos=0 ioff=0 gain_error=0 pole=50meg rout=1k wr=1 lr=8
-xcore in in vref xref vref inc vdd vss rx rxb mv mvb x xb vc g synapse_core
+xcore in in vref xref vref inc vdd vss rx rxb mv mvb zc zcb x xb vc g synapse_core
 + wm={wm} lm={lm} cint={cint} vos={vos} ioff={ioff} gain_error={gain_error} pole={pole} rout={rout}
 
 * multiplier gate through the level-shift capacitor, reset to VGR
@@ -61,10 +65,10 @@ xr1 x vp xb xref sky130_fd_pr__pfet_01v8 w={wr} l={lr}
 xr2 x vp xb xref sky130_fd_pr__pfet_01v8 w={wr} l={lr}
 .ends synapse_antiphase
 
-.subckt synapse_bootstrap in vref xref vp vgr inc vdd vss rg rgb rx rxb mv mvb yin yinb
+.subckt synapse_bootstrap in vref xref vp vgr inc vdd vss rg rgb rx rxb mv mvb yin yinb zc zcb
 + wm=4 lm=0.15 cint=45 cls=32 lsw=4 vos=0 ioff=0 gain_error=0 pole=50meg rout=1k wr=1 lr=4 cb=16 cn=16 cwell=20f
 + wny=12 wpy=24
-xcore in y1 vref xref vref inc vdd vss rx rxb mv mvb x xb vc g synapse_core
+xcore in y1 vref xref vref inc vdd vss rx rxb mv mvb zc zcb x xb vc g synapse_core
 + wm={wm} lm={lm} cint={cint} vos={vos} ioff={ioff} gain_error={gain_error} pole={pole} rout={rout}
 
 * Y1 from IN in operation, from VREF until the bootstrap nodes are released
@@ -89,10 +93,10 @@ xsn nw xref rg rgb vdd vss study_tgate wn=2 wp=4
 cwell nw vss {cwell}
 .ends synapse_bootstrap
 
-.subckt synapse_fallback in vref xref vp vgr inc vdd vss rg rgb rx rxb mv mvb yin yinb
+.subckt synapse_fallback in vref xref vp vgr inc vdd vss rg rgb rx rxb mv mvb yin yinb zc zcb
 + wm=4 lm=0.15 cint=45 vos=0 ioff=0 gain_error=0 pole=50meg rout=1k wr=1 lr=8
 * the Z copy's output resistance is referred to the node's level near VSS
-xcore in in vref xref vss inc vdd vss rx rxb mv mvb x xb vc g synapse_core
+xcore in in vref xref vss inc vdd vss rx rxb mv mvb zc zcb x xb vc g synapse_core
 + wm={wm} lm={lm} cint={cint} vos={vos} ioff={ioff} gain_error={gain_error} pole={pole} rout={rout} vz=0
 
 * gate on the node; no gate switch, so the testbench's sense of its current reads zero

@@ -3,10 +3,11 @@ Bias-scheme study
 
 The synapse stands on how its two PMOS get gate drive on a signal at 0.9 V,
 where pfet_01v8 has a threshold near 1 V. This study builds the synapse's
-periphery from the PDK's devices around a behavioural DVCC and measures it
-before the resistor, the mirrors and the DVCC are sized. This first part runs
-the typical point. Corners, mismatch and the crossings follow in the second
-part.
+periphery from the PDK's devices around a behavioural DVCC, runs it over every
+point of the specification, the crossings outside CI and two mismatch points,
+and chooses the bias scheme and the first sizes that the mirrors, the resistor
+primitive and the DVCC are built for. The choice is written to
+``cells/synapse/sizes.tcl``.
 
 The circuit
 -----------
@@ -17,7 +18,9 @@ mirrored about XREF, and a Z output that copies the current leaving X with a
 settable gain error, offset current and 10 Mohm of output resistance. Its
 inputs load each with 20 fF. DIR sets the direction of the Z copy, which is how
 INC selects the mode, so IN carries no mode switch. Everything else
-(``study/synapse_study.sp``) is drawn from the PDK's devices.
+(``study/synapse_study.sp``) is drawn from the PDK's devices. Three cells share
+one core (the DVCC, the integrating capacitor with its two switches, and the
+multiplier):
 
 .. list-table::
    :header-rows: 1
@@ -28,35 +31,42 @@ INC selects the mode, so IN carries no mode switch. Everything else
    * - multiplier
      - pfet_01v8 W=4 L=0.15
      - between IN and VREF, n-well on VREF, gate G
-   * - level-shift capacitor Cls
-     - cap_mim_m3_1, 25 x 25 um (1.25 pF)
-     - from the integrating node VC to G
    * - integrating capacitor C
      - cap_mim_m3_1, 45 x 45 um (4.05 pF)
-     - from VC to VSS
-   * - resistor, antiphase drive
+     - from the integrating node VC to VSS
+   * - node switches
+     - transmission gates, nfet W=12 and pfet W=24, L=0.15
+     - VC to XREF (reset) and VC to its run level (move)
+   * - level-shift capacitor Cls (``synapse_antiphase``, ``synapse_bootstrap``)
+     - cap_mim_m3_1, 32 x 32 um (2.05 pF)
+     - from VC to G
+   * - gate switch (same cells)
+     - nfet_01v8 W=0.42 L=4 in an isolated p-well, body on G
+     - from VGR (VP in the baseline), gate at VSS when off
+   * - resistor, antiphase drive (``synapse_antiphase``, ``synapse_fallback``)
      - two pfet_01v8 W=1 L=8 in parallel
      - channel between X and XB, gates on VP, n-well on XREF
-   * - resistor, bootstrapped drive
+   * - resistor, bootstrapped drive (``synapse_bootstrap``)
      - two pfet_01v8 W=1 L=4 in parallel
      - between X and XREF, first gate on VP, second gate at VP + v through a
        0.5 pF MiM capacitor, n-well at XREF + v/2 through two 0.5 pF MiM
-       capacitors
-   * - reset of G (and of the bootstrap gate)
-     - nfet_01v8 W=0.42 L=4 in an isolated p-well, body on the switched node
-     - from VP, gate at VSS when off
-   * - resets of VC and the bootstrap n-well
-     - transmission gates, nfet W=2 and pfet W=4, L=0.15
-     - VC to XREF, VC to VREF, n-well to XREF
-   * - Y1 selection
-     - minimum transmission gates (nfet W=0.42, pfet W=0.84)
-     - Y1 to IN in operation, to VREF during reset
+       capacitors, both reset through switches like the gate switch
+   * - Y1 selection (``synapse_bootstrap`` only)
+     - transmission gates, nfet W=12 and pfet W=24, L=0.15
+     - Y1 to IN in operation, to VREF until the bootstrap nodes are released
+   * - fallback (``synapse_fallback``)
+     - no Cls and no gate switch
+     - G on VC, and VC moved to VSS instead of VREF
 
 With the antiphase drive the channel sees X and XB, which move by plus and minus
 v about XREF, so the square-law current is odd in v and the resistor is
-Req = 1/(2 K (XREF - VP - abs(Vtp))) for the pair's K. The bootstrapped drive
-cancels the even term with its second gate and its n-well, through capacitors
-whose coupling is less than one.
+Req = 1/(2 K (XREF - VP - abs(Vtp))) for the pair's K. Because the channel
+stores no signal, Y1 can be tied to IN. The bootstrapped drive cancels the even
+term with its second gate and its n-well, through capacitors whose coupling is
+less than one, and it needs the Y1 switch on IN so that its capacitors are
+released while X sits at XREF (Design review, filed case 2). The node and Y1
+switches are sized for the transmission gate row of 25 kohm, because at
+ss, -40 C, 1.62 V a gate of nfet W=1 and pfet W=2 reaches 313 kohm at mid-rail.
 
 Operation
 ---------
@@ -71,148 +81,170 @@ drives every switch with both polarities.
    * - Time
      - Step
    * - 0 to 0.375 us
-     - reset: G at VP, VC at XREF, bootstrap nodes reset, Y1 at VREF
+     - reset: G at VGR, VC at XREF, bootstrap nodes reset, Y1 at VREF
    * - 0.375 us
      - G and the bootstrap nodes are released while X still sits at XREF
    * - 0.625 us
      - Y1 is connected to IN
    * - 0.875 us
-     - VC is moved from XREF to VREF, which takes G to about VP - 0.3 V
+     - VC is moved from XREF to its run level, which takes G to about
+       VGR - 0.3 V
    * - first positive peak of v after 1.875 us
      - VC is released and starts to integrate
 
 The release of VC is not clocked. A flip-flop armed at 1.875 us takes it at
 the first edge of a PEAK strobe that the testbench places on the positive
-peaks of v, so that the flux is centred on zero. Because Y1 is connected to IN
-only after the bootstrap switches have opened, the bootstrap capacitors store
-no signal (Design review, filed case 2). Each figure is measured in the second
-full period after the release.
+peaks of v, so that the flux is centred on zero. Each figure is measured in the
+second full period after the release.
 
 ``study/loop.sp`` is the transient testbench. Its ``.meas`` lines give
 Gmax/Gmin by central differences at plus and minus 10% of the peak, signed by
 INC (the slope at the flux maximum over the slope at the flux minimum when INC
 is 1, the inverse when it is 0), the pinch residual, the two signed lobe areas,
-the supply current, the currents into VC and the drift of VC and of G. The
-Python package ``measure`` computes the same figures from the raw file with line
-fits, and the run driver fails when the two differ by more than 1%.
+the supply current, the currents into VC, the drift of VC and of G against VC,
+VC's offset from its run level just before the release, and VC's range. The
+Python package ``measure`` computes Gmax/Gmin, the pinch residual and the lobes
+from the raw file with line fits, and lobe_step_max over 1, 2, 5 and 10 MHz.
 ``study/cin.sp`` is an AC testbench for the capacitance on IN and W0 in the
-state of operation with VC held at VREF.
+state of operation with VC held at its run level. Both testbenches run with
+``reltol=1e-5`` and ``chgtol=1e-16``, because with the defaults ngspice 45
+stopped some 20 MHz runs with a time step too small at a PEAK edge.
 
 Running the study
 -----------------
 
-``make study-tt`` runs the typical point: both drives at 1, 2, 5, 10 and 20 MHz
-in both modes, the static 20 MHz case, two runs with DVCC offsets and the AC
-testbench, 28 runs in a folder each under ``build/study``. Set ``WORKERS`` to
-the number of ngspice runs at once (one thread each). The driver
-(``study/run.tcl``) prints every run as it ends, writes all figures to
-``build/study/figures.txt`` and the table below to ``build/study/tt_table.rst``.
-``make study-smoke`` runs one case (antiphase, tt, 1 MHz, incremental), and CI
-runs it in ``make test``.
-
-Results at the typical point
-----------------------------
-
-The table was made by ``make study-tt WORKERS=8`` on commit 803846a (tt,
-27 C, 1.8 V, VP = 0, 0.2 V peak). The largest difference between a ``.meas``
-figure and its Python value in these runs was 0.57%.
+``study/run.tcl`` runs a set of cases, one ngspice thread each, ``WORKERS`` at
+once, each in a folder of its own under ``build/study/SET``. It composes each
+corner from the PDK's library files, sets the mismatch seed in the run's
+``.spiceinit``, prints every run as it ends, runs the Python measurement beside
+each run, and fails when a ``.meas`` figure and its Python value differ by more
+than 1%. It writes all figures to ``figures.txt`` and the set's tables, which
+are copied into ``doc/study/tables``.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure at tt, 27 C, 1.8 V
-     - antiphase
-     - bootstrapped
-   * - d at 1 MHz (from Gmax/Gmin, incremental)
-     - 0.159
-     - 0.165
-   * - Gmax/Gmin at 1 MHz, incremental / decremental
-     - 1.377 / 1.388
-     - 1.395 / 1.388
-   * - Gmax/Gmin at 20 MHz, incremental / decremental
-     - 1.0198 / 1.0118
-     - 1.0457 / 1.0372
-   * - static ratio at 20 MHz (integrator in reset)
-     - 1.0178
-     - 1.0193
-   * - pinch residual at 1 MHz, worse mode (%)
-     - 0.022
-     - 0.023
-   * - lobe_step_max over 1, 2, 5, 10 MHz (.meas / Python)
-     - 0.650 / 0.650
-     - 0.760 / 0.760
-   * - Cin on IN at 1 MHz (fF)
-     - 25.8
-     - 26.1
-   * - W0 at the operating point (uS)
-     - 563
-     - 563
-   * - supply current of the periphery (nA)
-     - 0.007
-     - 0.012
-   * - DC error into the node, incremental: resistor residue (nA)
-     - 0.49
-     - -11.95
-   * - DC error: leakage of the node's two switches (nA)
-     - -0.0005
-     - 0.0096
-   * - DC error: multiplier-gate switch through Cls (nA)
-     - 0.17
-     - 0.14
-   * - DC error with an ideal DVCC, sum of the above (nA)
-     - 0.65
-     - -11.80
-   * - DC error: DVCC X offset of 2 mV (nA)
-     - -18.0
-     - -18.2
-   * - DC error: DVCC Z offset of 10 nA (nA)
-     - 9.6
-     - 9.6
-   * - drift of the integrating node (mV/us)
-     - 0.160
-     - -2.887
-   * - drift of the multiplier gate against the node (mV/us)
-     - 0.129
-     - 0.134
+   * - Command
+     - Runs
+     - What it covers
+   * - ``make study-smoke``
+     - 1
+     - antiphase, tt, 1 MHz, incremental (run by CI)
+   * - ``make study-tt``
+     - 28
+     - both drives at tt, 27 C, 1.8 V, with DVCC offsets and Cin
+   * - ``make study-corners``
+     - 1608
+     - both drives at the 45 points and the 22 crossing points: 1, 2, 5, 10
+       and 20 MHz in both modes, the static 20 MHz case and Cin
+   * - ``make study-options``
+     - 675
+     - the gate reset 0.1 V lower with both drives, and the fallback, at the
+       45 points
+   * - ``make study-mismatch``
+     - 320
+     - both drives, 40 seeds at tt and at sf_cap_high, -40 C, 1.62 V
+   * - ``make study-drift``
+     - 12
+     - gate switch length and Cls at ff_cap_low and sf_cap_high, 125 C, 1.98 V
+   * - ``make study-dvcc``
+     - 72
+     - the DVCC macro-model's pole, gain and X output resistance
+   * - ``make study-dcsplit``
+     - 18
+     - DC error into VC by source at tt and at 125 C, 1.98 V
 
+Every table below was made on commit 1ec3648 with ``make study-SET
+WORKERS=7`` for each set, at 0.2 V peak and VP = 0.
 
-At the typical point both drives meet every binding row of the synapse that
-this circuit can show: Gmax/Gmin at 1 MHz is at least 1.2 in both modes, at
-20 MHz at most 1.05, the pinch residual is far below 3% and the lobes fall
-with frequency. The stretch row for 5 MHz (at least 1.2) is missed by both
-drives (1.066 and 1.077 in the incremental mode), as the memory term falls as
-1/f from d = 0.16 at 1 MHz.
+The typical point
+-----------------
 
-The two drives differ in what the lobe row and the DC budget see:
+.. include:: tables/tt_table.rst
 
-- The bootstrapped drive puts a DC current of 11.8 nA into the integrating node
-  with an ideal DVCC, against 0.65 nA for the antiphase drive. Its second gate
-  and n-well follow v with the coupling of 0.5 pF capacitors against the gate
-  and well capacitance, which leaves part of the even-order term. That is half
-  of the 25 nA budget at the typical point before any DVCC offset.
-- The bootstrapped drive reads 1.046 at 20 MHz, 0.004 below the limit, against
-  1.020 for the antiphase drive. The static ratio at 20 MHz is 1.018 to 1.019
-  for both, so most of the 20 MHz figure of the antiphase drive is the static
-  artefact of the W=4 multiplier's input capacitance, not memory.
-- The DVCC offsets that the planned targets allow dominate the budget for both
-  drives: 2 mV at X gives 18 nA and 10 nA at Z gives 9.6 nA. This is filed
-  case 4 of the design review, which stays open.
+Corners and crossings
+---------------------
 
-The capacitance on IN is 26 fF, of which 20 fF is the macro-model's input, so
-the lobe condition x = 2.36 Cin w1 / dW is 0.0043 against 0.015 at this point.
-The periphery itself draws no supply current to speak of (7 pA); the supply row
-will be carried by the DVCC. The multiplier gate drifts by 0.13 mV/us against
-the node, from 0.17 nA of leakage through its reset switch at 27 C.
+The worst figure of each row over the 45 points of the specification, for each
+drive:
+
+.. include:: tables/worst_antiphase.rst
+
+.. include:: tables/worst_bootstrap.rst
+
+Every point of the antiphase drive, the crossings last:
+
+.. include:: tables/corners_antiphase.rst
+
+Every point of the bootstrapped drive:
+
+.. include:: tables/corners_bootstrap.rst
+
+Options
+-------
+
+The baseline above resets G to VP, so the multiplier runs at the resistor's
+source-gate voltage near 1.2 V. A drive near 1.3 V resets G 0.1 V lower, and the
+fallback puts G on VC and moves VC to VSS. Their worst figures over the 45
+points:
+
+.. include:: tables/options.rst
+
+Drift of the multiplier gate
+----------------------------
+
+The gate switch leaks into G, and the current reaches VC through Cls. The budget
+is 2 mV/us of G against VC at ff and sf, 125 C, 1.98 V. With the first sizing
+(Cls 25 x 25 um, switch L=4) G drifted by 2.93 mV/us at ff_cap_low, so the
+study tried longer switches and a larger Cls:
+
+.. include:: tables/drift.rst
+
+DC error into the integrating node
+----------------------------------
+
+The currents into VC in the incremental run at 1 MHz, with an ideal DVCC, and
+the change that the planned DVCC offsets bring:
+
+.. include:: tables/dcsplit.rst
+
+DVCC needs
+----------
+
+The least Gmax/Gmin at 1 MHz and the greatest at 20 MHz (both modes) of the
+antiphase drive with the macro-model's pole, X and Z gain and X output
+resistance moved:
+
+.. include:: tables/dvcc.rst
+
+Mismatch
+--------
+
+Every sample, with the kit's mismatch models and seeds 1 to 40. Gmax/Gmin at
+1 MHz must be at least 1.2 and the pinch residual at most 3% in every sample.
+
+.. include:: tables/mismatch_antiphase_tt_27_1p8.rst
+
+.. include:: tables/mismatch_antiphase_sf_cap_high_m40_1p62.rst
+
+.. include:: tables/mismatch_bootstrap_tt_27_1p8.rst
+
+.. include:: tables/mismatch_bootstrap_sf_cap_high_m40_1p62.rst
+
+The choice
+----------
+
+RESULTS_TEXT
 
 What was not run
 ----------------
 
-Only tt at 27 C and 1.8 V was run, without mismatch. The DVCC is a
-macro-model, so its real offsets, tracking and supply current are not in these
-figures. The p-well to deep n-well junction of the isolated switches is left
-out, because with the PDK's pw2dn diode model beside the switch ngspice 45
-gave an operating point whose source currents did not add up to zero, and the
-n-well of the bootstrapped resistor is loaded by an estimated 20 fF, because the
-PDK has no model of the n-well to substrate junction. No choice of scheme is
-made here. The second part runs the corners, the crossings, the mismatch
-samples and the fallback, and chooses.
+Every figure here comes from the schematic with a macro-model of the DVCC. Its
+real offsets, tracking, bandwidth and supply current, the layout's parasitics
+and the DVCC's own mismatch are not in these figures. The p-well to deep n-well
+junction of the isolated switches is left out, because with the PDK's pw2dn
+diode model beside the switch ngspice 45 gave an operating point whose source
+currents did not add up to zero. The n-well of the bootstrapped resistor is
+loaded by an estimated 20 fF, because the PDK has no model of the n-well to
+substrate junction. The settling of G from a drifted state was not run: every
+run starts from its operating point, where G sits at VGR.
