@@ -28,16 +28,16 @@ xn channel en node node sky130_fd_pr__nfet_01v8 w={width} l={length}
 .ends study_isoswitch
 
 .subckt synapse_core in y1 vref xref vmove inc vdd vss rx rxb mv mvb zc zcb x xb vc g
-+ wm=4 lm=0.15 cint=45 wnr=12 wpr=24 vos=0 ioff=0 gain_error=0 vz=0.9 pole=50meg rout=1k
++ wm=4 lm=0.15 cint=45 wnr=18 wpr=36 vos=0 ioff=0 gain_error=0 vz=0.9 pole=50meg rout=1k
 
 * DVCC
 xdvcc y1 vref x xb xref zout inc vdd vss dvcc_macro vos={vos} ioff={ioff} gain_error={gain_error} vz={vz}
 + pole={pole} rout={rout}
 * Z into the node once it is released, to the run level before, so that the
 * node's switches carry no signal current while they hold it
-xzc zout zside zc zcb vdd vss study_tgate wn=1 wp=2
+xzc zout zside zc zcb vdd vss study_tgate wn=12 wp=24
 vzsense zside vc 0
-xzd zout vmove zcb zc vdd vss study_tgate wn=1 wp=2
+xzd zout vmove zcb zc vdd vss study_tgate wn=12 wp=24
 
 * integrating capacitor and its reset to XREF, then to the move level
 xcint vc vss sky130_fd_pr__cap_mim_m3_1 w={cint} l={cint}
