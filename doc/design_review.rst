@@ -52,7 +52,11 @@ block is built.
        re-centred from its own slope, settled at schematic level over all 45
        corner points and the crossings before any DVCC layout. If no option
        fits, the rows take the out-of-reach record.
-     - The bias-scheme study.
+     - ``make study-corners`` and ``make study-options`` (Bias-scheme study, commit b3df62a):
+       with the short multiplier at the resistor's source-gate voltage the
+       spread of d is 1.72 over the 45 points, and every binding row that the
+       schematic can show is met. The other options miss rows. The synapse
+       release runs the rows on the extracted cell.
    * - 3
      - Driving one resistor gate at VP + v leaves an even-order residue of 6%
        to 14% at 0.2 V, because source and drain swap and the body effect is
@@ -61,11 +65,11 @@ block is built.
      - The resistor current is made odd by symmetry, with an antiphase drive
        from a second X output or a bootstrapped second gate and n-well
        (residue below 0.1% at tt, sf and ff).
-     - The active resistor primitive's ``actres_even_order`` row with the
-       synapse's drive (row written in the locked limits, not yet run). At tt
-       the bias-scheme study (``make study-tt``) gives a residue of 0.49 nA
-       into the integrating node with the antiphase drive and 12 nA with the
-       bootstrapped drive. The corners follow in the study's second part.
+     - ``make study-corners`` (Bias-scheme study, commit b3df62a): the antiphase drive leaves at
+       most 0.55 nA of residue in the integrating node over the 45 points, the
+       bootstrapped drive up to 15 nA. The active resistor primitive's
+       ``actres_even_order`` row (written in the locked limits, not yet run)
+       follows.
    * - 4
      - No plain switch can reset and hold a node below VSS. A minimum NMOS
        with its gate at VSS leaks 7 nA to 95 nA at 125 C and drifts the
@@ -74,8 +78,9 @@ block is built.
      - An nfet_01v8 in an isolated p-well with its body on the node. Finding
        18 replaced the gate kick and its 1 nA budget with a long switch and
        a drift limit.
-     - The leakage bench of the bias-scheme study. The synapse release (hold
-       bench).
+     - ``make study-drift`` and ``make study-corners`` (Bias-scheme study, commit b3df62a): the
+       isolated switch with its gate at VSS, as finding 18 left it. The synapse
+       release (hold bench).
    * - 5
      - At 1 uA a plain NMOS pair steers 96% to 99.5% of its tail at 0.2 V,
        and X tracked only 0.62 to 0.86 of Y.
@@ -100,10 +105,10 @@ block is built.
      - x at most 0.015 at the corner with the smallest dW, with Cin counting
        the DVCC input and every switch. The mode selection is kept off IN,
        W0 is large and the Y pair is the smallest that the offset allows.
-     - The ``lobe_area_falling`` row, written in the locked limits, not yet
-       run. At tt the bias-scheme study (``make study-tt``) gives Cin = 26 fF,
-       x = 0.0043 and lobe_step_max of 0.65 and 0.76 for the two drives. The
-       synapse release (sweep bench) and the study's corners follow.
+     - ``make study-corners`` (Bias-scheme study, commit b3df62a): Cin is 22 fF to 24 fF with no
+       switch on IN, and lobe_step_max is at most 0.715 at the 45 points. The
+       ``lobe_area_falling`` row (written in the locked limits, not yet run) and
+       the synapse release (sweep bench) follow.
    * - 8
      - Input capacitance that depends on voltage reads as memory at 20 MHz.
        With the integrator disabled, a W=8 L=2 Y pair gave a ratio of 1.05
@@ -112,10 +117,10 @@ block is built.
      - A minimum-length multiplier (1.003 at W=1.5 L=0.15) and a small Y
        pair. A static 20 MHz figure with the integrator held in reset is
        printed beside the row.
-     - The ``gmax_gmin_20mhz`` row, written in the locked limits, not yet
-       run. At tt the bias-scheme study (``make study-tt``) reads a static
-       ratio of 1.018 with the W=4 L=0.15 multiplier. The synapse release
-       (sweep bench).
+     - ``make study-corners`` (Bias-scheme study, commit b3df62a): the static ratio at 20 MHz is at
+       most 1.005 with the W=4 L=0.15 multiplier and no switch on IN. The
+       ``gmax_gmin_20mhz`` row (written in the locked limits, not yet run)
+       follows.
    * - 9
      - A release at zero phase makes the flux one-sided. At d = 0.091 the
        incremental ratio is 1.18 and the decremental 20 MHz ratio 1.051, and
@@ -124,8 +129,8 @@ block is built.
      - The integrating node is released at a positive peak of v. Every corner
        bench runs both modes and reports the worse.
      - The study's sequencer releases the node on a PEAK strobe at the
-       positive peak, and ``make study-tt`` runs both modes at tt. The
-       synapse release (loop and sweep benches).
+       positive peak, and ``make study-corners`` (Bias-scheme study, commit b3df62a) runs both
+       modes at every point. The synapse release (loop and sweep benches).
    * - 10
      - The run count of the locked grid came to about 190 CPU-minutes,
        against the 80 that 20 minutes on eight cores allow.
@@ -183,9 +188,10 @@ block is built.
      - A 25 nA budget for systematic DC error at every corner, with mismatch
        judged by the Monte Carlo rows. Filed case 4 below keeps the mismatch
        part open.
-     - At tt the bias-scheme study (``make study-tt``) splits the DC error by
-       source: 0.65 nA with an ideal DVCC and the antiphase drive, 18 nA from
-       2 mV of X offset and 9.6 nA from 10 nA of Z offset. The corners follow.
+     - ``make study-dcsplit`` (Bias-scheme study, commit b3df62a) splits the DC error by source:
+       at most 2.9 nA with an ideal DVCC at 125 C, 1.98 V, 18 nA to 23 nA from
+       2 mV of X offset and 9.5 nA from 10 nA of Z offset. Filed case 4 stays
+       open.
    * - 17
      - The area budget left out the resistor's coupling capacitor (about
        0.5 pF).
@@ -203,10 +209,10 @@ block is built.
        multiplier), with a long switch whose gate is held at VSS. The
        level-shift capacitor is sized for at most 2 mV/us at ff and sf,
        125 C, 1.98 V.
-     - At tt the bias-scheme study (``make study-tt``) reads 0.13 mV/us of
-       gate drift. The drift bench at ff and sf, 125 C, 1.98 V comes with the
-       study's second part. The synapse release (hold row, written in the
-       locked limits, not yet run).
+     - ``make study-drift`` and ``make study-corners`` (Bias-scheme study, commit b3df62a): with
+       Cls of 32 x 32 um, G drifts by at most 1.76 mV/us at ff and 1.37 mV/us at
+       sf, 125 C, 1.98 V (2.93 mV/us with the first 25 x 25 um). The synapse
+       release (hold row, written in the locked limits, not yet run).
    * - 19
      - Four passages still gave the old reset levels, so a model built from
        the memductance expression would miss W0 by 2.3 times.
@@ -232,8 +238,11 @@ block is built.
      - Minor
      - The reset switch meets the 25 kohm tgate row, and reset and release
        take about 1 us.
-     - The transmission gate primitive's tgate row (written in the locked
-       limits, not yet run). The synapse release (loop bench).
+     - ``make study-corners`` (Bias-scheme study, commit b3df62a): with node switches of nfet W=18
+       and pfet W=36, and Z steered away until the release, the node is within
+       0.21 mV of VREF at the release at ss, -40 C, 1.62 V after a move of
+       1 us. The transmission gate primitive's tgate row (written in the locked
+       limits, not yet run) follows.
 
 Cases filed after the second review
 -----------------------------------

@@ -23,7 +23,8 @@ set synapse_sizes {
     integrating_capacitor {side 45}
     level_shift_capacitor {side 32}
     gate_switch {type n w 0.42 l 4 well isolated body gate off vss}
-    node_switches {wn 12 wp 24 l 0.15}
+    node_switches {wn 18 wp 36 l 0.15}
+    z_steering_switches {wn 12 wp 24 l 0.15}
     sequence_us {
         gate_release      0.375
         node_move         0.875

@@ -35,8 +35,11 @@ multiplier):
      - cap_mim_m3_1, 45 x 45 um (4.05 pF)
      - from the integrating node VC to VSS
    * - node switches
-     - transmission gates, nfet W=12 and pfet W=24, L=0.15
+     - transmission gates, nfet W=18 and pfet W=36, L=0.15
      - VC to XREF (reset) and VC to its run level (move)
+   * - Z steering
+     - transmission gates, nfet W=12 and pfet W=24, L=0.15
+     - Z to VC once VC is released, to VC's run level before
    * - level-shift capacitor Cls (``synapse_antiphase``, ``synapse_bootstrap``)
      - cap_mim_m3_1, 32 x 32 um (2.05 pF)
      - from VC to G
@@ -67,6 +70,13 @@ less than one, and it needs the Y1 switch on IN so that its capacitors are
 released while X sits at XREF (Design review, filed case 2). The node and Y1
 switches are sized for the transmission gate row of 25 kohm, because at
 ss, -40 C, 1.62 V a gate of nfet W=1 and pfet W=2 reaches 313 kohm at mid-rail.
+Until VC is released, the Z copy goes to VC's run level and not into VC, so the
+switch that holds VC carries no signal current. Without this steering, the
+signal current through the move switch left VC up to 22 mV from VREF at the
+release at -40 C, 1.62 V (commit 1ec3648), against the 1 mV that the release
+needs. With the steering, the node switches of W=12 and 24 still left 1.35 mV
+at ss_cap_high, -40 C, 1.62 V (commit c5f73f0), which set their width of 18
+and 36.
 
 Operation
 ---------
@@ -90,7 +100,7 @@ drives every switch with both polarities.
      - VC is moved from XREF to its run level, which takes G to about
        VGR - 0.3 V
    * - first positive peak of v after 1.875 us
-     - VC is released and starts to integrate
+     - VC is released, Z is steered into VC, and VC starts to integrate
 
 The release of VC is not clocked. A flip-flop armed at 1.875 us takes it at
 the first edge of a PEAK strobe that the testbench places on the positive
@@ -154,7 +164,7 @@ are copied into ``doc/study/tables``.
      - 18
      - DC error into VC by source at tt and at 125 C, 1.98 V
 
-Every table below was made on commit 1ec3648 with ``make study-SET
+Every table below was made on commit b3df62a with ``make study-SET
 WORKERS=7`` for each set, at 0.2 V peak and VP = 0.
 
 The typical point
@@ -234,7 +244,73 @@ Every sample, with the kit's mismatch models and seeds 1 to 40. Gmax/Gmin at
 The choice
 ----------
 
-RESULTS_TEXT
+The baseline with the antiphase drive is chosen: the multiplier (pfet_01v8
+W=4 L=0.15, n-well on VREF) runs at the resistor's source-gate voltage with its
+gate reset to VP through Cls, and the resistor's channel lies between X and XB.
+Over the 45 points it meets every binding row that this circuit can show:
+
+- Gmax/Gmin at 1 MHz is at least 1.264 (sf_cap_high, 125 C, 1.98 V) in both
+  modes, against at least 1.2, and at least 1.352 in all 160 mismatch runs.
+- Gmax/Gmin at 20 MHz is at most 1.024 (sf_cap_high, -40 C, 1.62 V), against
+  at most 1.05. The static ratio is at most 1.005, so the figure is memory and
+  not artefact.
+- The pinch residual is at most 0.028% against 3%, and lobe_step_max at most
+  0.715 against 0.99. Cin on IN is 22 fF to 24 fF, of which 20 fF is the
+  macro-model's input.
+- The spread of d is 1.72 (fs_cap_low, -40 C over ss_cap_high, 125 C), as the
+  project's architecture expects from the transistor part and the MiM corner.
+- With an ideal DVCC the DC error into VC is at most 2.9 nA (125 C, 1.98 V),
+  mostly the gate switch's leakage reaching VC through Cls. The resistor's
+  residue is at most 0.55 nA.
+- G drifts against VC by at most 1.76 mV/us at ff_cap_low and 1.37 mV/us at
+  sf_cap_high, 125 C, 1.98 V, against 2 mV/us, with Cls of 32 x 32 um. The
+  first Cls of 25 x 25 um gave 2.93 mV/us.
+- VC settles to within 0.21 mV of VREF before the release at ss_cap_high,
+  -40 C, 1.62 V, and stays between 0.795 V and 1.008 V at the corner with the
+  most memory, inside the Z range of 0.7 V to 1.1 V.
+- The stretch row for 5 MHz (at least 1.2) is not met, because the memory term
+  falls as 1/f from d = 0.12 to 0.20 at 1 MHz.
+
+The other options miss rows:
+
+- The bootstrapped drive needs the Y1 switch on IN so that its capacitors store
+  no signal. That switch, sized for the release at ss, -40 C, 1.62 V, brings Cin
+  to 82 fF, so a lobe reverses its sense at 10 MHz (lobe_step_max of 10 at tt),
+  and Gmax/Gmin at 20 MHz reaches 1.185. Its capacitors also leave a residue of
+  up to 15 nA, three fifths of the DC budget.
+- A gate reset 0.1 V lower (a drive near 1.3 V) lowers the spread of d to 1.52,
+  but G then drifts by up to 6.95 mV/us, three and a half times the budget,
+  because the gate switch sees 0.1 V more of gate-source voltage.
+- The fallback, with G on VC near VSS, has a spread of d of 2.84 and reaches
+  1.147 at 20 MHz, and its static ratio of up to 1.080 shows that most of that
+  is the weakly inverted multiplier's nonlinearity.
+
+The DVCC must give the XB output, keep its X and Z gain within 3% of one (the
+table above moves Gmax/Gmin at 1 MHz by less than 1.3% for 3% of gain), keep
+its pole above 20 MHz and its X output resistance below 1.6 kohm. Its offsets
+are what the DC budget limits. With 2.9 nA taken by the periphery at 125 C,
+1.98 V, 22 nA remain for the DVCC's systematic error at every corner. X offset
+costs 8.9 nA to 11.4 nA for each mV (2 mV gave 17.8 nA at tt and 22.7 nA at
+ff_cap_low, 125 C, 1.98 V), and Z offset passes one for one. A systematic X
+offset of at most 1 mV and Iz at zero input of at most 10 nA therefore fit, with
+no room for mismatch. The mismatch part of the budget is filed case 4 of the
+design review, which stays open. The periphery draws no supply current to speak
+of (0.1 nA at most), so the supply rows fall to the DVCC and its bias.
+
+Two cases miss and are kept as listed cases:
+
+- The ``.meas`` central difference and the Python line fit, which the
+  project's measurement table defines, differ by more than 1% in 28 of 2747
+  figures of the antiphase drive over the corners and in 23 of 640 mismatch
+  figures, by at most 1.77% (Gmax/Gmin at 1 MHz, sf_cap_high, -40 C, 1.62 V,
+  seed 23) and 1.60% (static ratio at 20 MHz, sf_cap_high, -40 C, 1.8 V). At
+  -40 C and the slow PMOS the multiplier's i(v) is curved enough that the two
+  estimators of one slope part. The study's driver fails these sets for that
+  reason, and the synapse's benches will meet the same.
+- At the crossing sf_cap_low, 125 C, 1.98 V, G drifts by 2.001 mV/us against
+  the budget of 2 mV/us, which is set at the locked corners only.
+
+The sizes are in ``cells/synapse/sizes.tcl``.
 
 What was not run
 ----------------

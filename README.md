@@ -29,7 +29,7 @@ line of `SIGNOFF OPEN` means that everything that failed is on the pending list.
 | `make` | builds every primitive instance of `primitives/sweep.tcl` into `build/` as `.mag`, `.gds` and `.spice` |
 | `make check-layout` | checks the rings and dummies of every built instance (the user guide's chapter Layout check) |
 | `make test` | builds, runs the layout check, the study's smoke run and the tests (`pytest`), and runs `signoff run` on every configuration in `signoff/` |
-| `make study-tt` | runs the bias-scheme study at the typical point (`WORKERS` runs at once) |
+| `make study-tt` | runs the bias-scheme study at the typical point (`WORKERS` runs at once); `study-corners`, `study-options`, `study-mismatch`, `study-drift`, `study-dvcc` and `study-dcsplit` run its other sets (the user guide's chapter Bias-scheme study) |
 
 CI runs `bash .ci/run`, which installs the packages it uses, checks the tools
 and calls `make test` with an empty HOME.
