@@ -9,7 +9,7 @@ CONFIGS = signoff/primitives.toml
 
 export PDK_ROOT
 
-.PHONY: all primitives check-layout study-smoke $(addprefix study-,$(STUDY_SETS)) test pytest signoff clean
+.PHONY: all primitives check-layout study-smoke study-review $(addprefix study-,$(STUDY_SETS)) test pytest signoff clean
 
 all: primitives
 
@@ -34,6 +34,14 @@ study-smoke:
 # Bias-scheme study sets (not run in CI), each into build/study/SET
 $(addprefix study-,$(STUDY_SETS)):
 	tclsh study/run.tcl -set $(@:study-%=%) -workers $(WORKERS)
+
+# Runs behind the filed review cases, then their reduction
+study-review:
+	@mkdir -p build/review
+	cd build/review && OMP_NUM_THREADS=1 ngspice -b ../../study/review/bootstrap_release.cir > bootstrap_release.log 2>&1
+	cd build/review && OMP_NUM_THREADS=1 ngspice -b ../../study/review/pfet_conductance.cir > pfet_conductance.log 2>&1
+	$(PYTHON) study/review/bootstrap_release.py
+	$(PYTHON) study/review/tuning_range.py
 
 test: primitives check-layout study-smoke pytest signoff
 

@@ -352,12 +352,11 @@ differ. The numbers in the first column are those of the filed cases.
 Figures
 ~~~~~~~
 
-You can repeat the two runs from the top folder of the project with the
-commands in the Source column. Each script runs its deck
-(``study/review/bootstrap_release.cir`` or
-``study/review/pfet_conductance.cir``) in ngspice with one thread, takes the
-kit from ``PDK_ROOT`` (default ``/opt/pdk``), prints its progress and figures,
-and writes the raw output under ``build/review``.
+You can repeat the two runs from the top folder of the project with
+``make study-review``. It runs each deck (``study/review/bootstrap_release.cir``
+and ``study/review/pfet_conductance.cir``) in ngspice with one thread in
+``build/review``, with the PDK from ``PDK_ROOT``, and then the script of the
+Source column, which reads the deck's output and prints its figures.
 
 The case 2 deck sweeps each device of the W=1 L=4 pair over v = -0.2 V to
 0.2 V with ideal gate and n-well drive, and the script reduces the summed

@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 # Bootstrap release offset
-import os
 import pathlib
 import re
-import subprocess
 
 import numpy as np
 
@@ -13,21 +11,11 @@ peak = 0.2
 releases = ["-0.2", "0", "0.2"]
 
 
-def run_deck(deck):
-    print(f"running ngspice on {deck.name}, output in {output}", flush=True)
-    output.mkdir(parents=True, exist_ok=True)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    environment.setdefault("PDK_ROOT", "/opt/pdk")
-    log_path = output / f"{deck.stem}.log"
-    with open(log_path, "w") as log, subprocess.Popen(
-            ["ngspice", "-b", str(deck)], cwd=output, env=environment, text=True,
-            stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT) as process:
-        for line in process.stdout:
-            log.write(line)
-            if line.startswith("running"):
-                print(f"  {line.strip()}", flush=True)
-    if process.returncode != 0:
-        raise SystemExit(f"ngspice failed on {deck.name}, see {log_path}")
+def read_log(name):
+    log_path = output / f"{name}.log"
+    if not log_path.exists():
+        raise SystemExit(f"{log_path} is missing: run make study-review first")
+    print(f"reading {log_path}", flush=True)
     return log_path.read_text()
 
 
@@ -46,7 +34,7 @@ def sine_figures(signal, current):
 
 
 # simulate both devices of the pair at each release level
-log = run_deck(here / "bootstrap_release.cir")
+log = read_log("bootstrap_release")
 threshold = float(re.search(r"\[vth\] = (\S+)", log).group(1))
 overdrive = float(re.search(r"\[vgsteff\] = (\S+)", log).group(1))
 print(f"resistor device W=1 L=4 at VSG 1.2 V: |Vth| {threshold:.4f} V, effective overdrive {overdrive:.4f} V")

@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 # Tuning range over VP
-import os
 import pathlib
 import re
-import subprocess
 
 import numpy as np
 
@@ -15,26 +13,16 @@ memory_floor = (1.2 - 1) / (1.2 + 1)
 resistors = {"w2l2": "W=2 L=2", "w1l4": "W=1 L=4"}
 
 
-def run_deck(deck):
-    print(f"running ngspice on {deck.name}, output in {output}", flush=True)
-    output.mkdir(parents=True, exist_ok=True)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    environment.setdefault("PDK_ROOT", "/opt/pdk")
-    log_path = output / f"{deck.stem}.log"
-    with open(log_path, "w") as log, subprocess.Popen(
-            ["ngspice", "-b", str(deck)], cwd=output, env=environment, text=True,
-            stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT) as process:
-        for line in process.stdout:
-            log.write(line)
-            if line.startswith("running"):
-                print(f"  {line.strip()}", flush=True)
-    if process.returncode != 0:
-        raise SystemExit(f"ngspice failed on {deck.name}, see {log_path}")
+def read_log(name):
+    log_path = output / f"{name}.log"
+    if not log_path.exists():
+        raise SystemExit(f"{log_path} is missing: run make study-review first")
+    print(f"reading {log_path}", flush=True)
     return log_path.read_text()
 
 
 # run the one-device deck and read its measurements
-log = run_deck(here / "pfet_conductance.cir")
+log = read_log("pfet_conductance")
 measured = {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)$", log, re.M)}
 
 # print the device figures at VP = 0 (VSG 1.2 V) and VP = 0.3 V (VSG 0.9 V)
