@@ -12,6 +12,9 @@ namespace eval layoutcheck {
     variable requirements {
         ccpair_n_* {ring p dummies B}
         ccpair_p_* {ring n dummies B}
+        mirror_n_* {ring p dummies B}
+        mirror_p_* {ring n dummies B}
+        actres_*   {ring n dummies W}
         ring_p_*   {ring p}
         ring_n_*   {ring n}
     }

@@ -68,8 +68,9 @@ block is built.
      - ``make study-corners`` (Bias-scheme study, commit b3df62a): the antiphase drive leaves at
        most 0.55 nA of residue in the integrating node over the 45 points, the
        bootstrapped drive up to 15 nA. The active resistor primitive's
-       ``actres_even_order`` row (written in the locked limits, not yet run)
-       follows.
+       ``actres_even_order`` row reads at most 0.072% on the extracted
+       ``actres_w1_l8_f1`` driven in antiphase (``signoff run
+       signoff/primitives.toml``), against 2%.
    * - 4
      - No plain switch can reset and hold a node below VSS. A minimum NMOS
        with its gate at VSS leaks 7 nA to 95 nA at 125 C and drifts the

@@ -16,6 +16,15 @@ set instances {
     ccpair_p_w1p5_l0p15_f4_r2 ccpair {type p w 1.5 l 0.15 nf 4 rows 2 ring 0.5}
     ccpair_p_w3_l0p15_f4_r1   ccpair {type p w 3 l 0.15 nf 4 rows 1 ring 0.5}
     ccpair_p_w1p5_l2_f2_r1    ccpair {type p w 1.5 l 2 nf 2 rows 1 ring 0.5}
+    mirror_n_w1_l8_r1x1       mirror {type n w 1 l 8 ratio {1 1} cascode 0 ring 0.5}
+    mirror_n_w1_l8_r1x1_c     mirror {type n w 1 l 8 ratio {1 1} cascode 1 ring 0.5}
+    mirror_n_w2_l1_r1x2       mirror {type n w 2 l 1 ratio {1 2} cascode 0 ring 0.5}
+    mirror_n_w2_l1_r1x4_c     mirror {type n w 2 l 1 ratio {1 4} cascode 1 ring 0.5}
+    mirror_p_w2_l2_r2x3       mirror {type p w 2 l 2 ratio {2 3} cascode 0 ring 0.5}
+    mirror_p_w1_l8_r1x2_c     mirror {type p w 1 l 8 ratio {1 2} cascode 1 ring 0.5}
+    actres_w1_l8_f1           actres {w 1 l 8 nf 1 ring 0.5}
+    actres_w1_l4_f2           actres {w 1 l 4 nf 2 ring 0.5}
+    actres_w2_l8_f2           actres {w 2 l 8 nf 2 ring 0.5}
     ring_p_w0p5_6x4           ring   {tap p width 0.5 box {0 0 6 4}}
     ring_n_w0p5_6x4           ring   {tap n width 0.5 box {0 0 6 4}}
     ring_p_w1_10x3            ring   {tap p width 1 box {0 0 10 3}}

@@ -122,3 +122,51 @@ def test_spice_lengths_convert_to_um(tcl):
         puts "pair=[reuprim::ccpair_convert {w 3u l 500n nf 4}]"
     """))
     assert result["pair"] == "w 3 l 0.5 nf 4"
+
+
+@pytest.mark.parametrize("ratio, counts", [
+    ("1 1", (2, 2)), ("1 2", (1, 2)), ("1 4", (1, 4)), ("2 3", (2, 3)), ("3 5", (6, 10)),
+])
+def test_mirror_units_read_the_same_from_both_ends(tcl, ratio, counts):
+    result = values(tcl(f'puts "pattern=[reuprim::mirror_pattern {{{ratio}}}]"'))
+    pattern = result["pattern"].split()
+    assert pattern == pattern[::-1]
+    assert (pattern.count("I"), pattern.count("O")) == counts
+
+
+@pytest.mark.parametrize("cascode, per_unit", [(0, 1), (1, 2)])
+def test_mirror_devices(tcl, cascode, per_unit):
+    result = values(tcl(f"""
+        set layout [reuprim::mirror_layout {{type n w 1 l 8 ratio {{1 2}} cascode {cascode} ring 0.5}}]
+        foreach device [dict get $layout devices] {{ puts "[lindex $device 0]=[lrange $device 1 4]" }}
+    """))
+    active = {name: device for name, device in result.items() if not name.startswith("XDUM")}
+    assert len(active) == 2 * 3 * per_unit
+    drains = sorted(device.split()[0] for device in active.values())
+    if cascode:
+        assert drains.count("D1") == 2 and drains.count("D2") == 4
+        assert all(device.split()[1] in ("G", "GC") for device in active.values())
+    else:
+        assert drains == ["D1"] * 2 + ["D2"] * 4
+    for name, device in result.items():
+        if name.startswith("XDUM"):
+            assert device.split() == ["S", "B", "S", "B"]
+
+
+def test_resistor_pmos_share_both_terminals(tcl):
+    result = values(tcl("""
+        set layout [reuprim::actres_layout {w 1 l 8 nf 2 ring 0.5}]
+        foreach device [dict get $layout devices] { puts "[lindex $device 0]=[lrange $device 1 4]" }
+    """))
+    active = [device.split() for name, device in result.items() if not name.startswith("XDUM")]
+    assert sorted(device[1] for device in active) == ["G1", "G1", "G2", "G2"]
+    assert all(sorted((device[0], device[2])) == ["A", "B"] and device[3] == "W" for device in active)
+
+
+def test_instance_names_of_mirror_and_resistor(tcl):
+    result = values(tcl("""
+        puts "mirror=[reuprim::instance_name mirror {type p w 2 l 2 ratio {2 3} cascode 1 ring 0.5}]"
+        puts "resistor=[reuprim::instance_name actres {w 1 l 8 nf 1 ring 0.5}]"
+    """))
+    assert result["mirror"] == "mirror_p_w2_l2_r2x3_c"
+    assert result["resistor"] == "actres_w1_l8_f1"

@@ -99,3 +99,15 @@ def test_one_failing_cell_fails_the_run(layout_case):
     assert code == 1
     assert "layout: ccpair_n_closed: pass" in lines
     assert "layout: 1 of 2 cells pass" in lines
+
+
+@pytest.mark.parametrize("case, cell, message", [
+    ("layout_mirror_no_dummy.tcl", "mirror_n_no_dummy", "missing dummy at the left end"),
+    ("layout_mirror_gap.tcl", "mirror_n_gap", "ring is not closed (p-tap)"),
+    ("layout_actres_no_dummy.tcl", "actres_no_dummy", "missing dummy at the right end"),
+    ("layout_actres_gap.tcl", "actres_gap", "ring is not closed (n-tap)"),
+])
+def test_mirror_and_resistor_faults_fail(layout_case, case, cell, message):
+    code, lines = layout_case(case, [cell])
+    assert code == 1
+    assert any(line.startswith(f"layout: {cell}: FAIL: {message}") for line in lines), lines

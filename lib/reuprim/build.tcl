@@ -18,6 +18,26 @@ proc reuprim::instance_name {generator parameters} {
             }
             return $name
         }
+        mirror {
+            lassign [dict get $parameters ratio] inputs outputs
+            set name [format "mirror_%s_w%s_l%s_r%sx%s" [dict get $parameters type] \
+                [name_number [dict get $parameters w]] [name_number [dict get $parameters l]] $inputs $outputs]
+            if {[dict get $parameters cascode]} {
+                append name _c
+            }
+            if {[dict get $parameters ring] != 0.5} {
+                append name _g[name_number [dict get $parameters ring]]
+            }
+            return $name
+        }
+        actres {
+            set name [format "actres_w%s_l%s_f%s" [name_number [dict get $parameters w]] \
+                [name_number [dict get $parameters l]] [dict get $parameters nf]]
+            if {[dict get $parameters ring] != 0.5} {
+                append name _g[name_number [dict get $parameters ring]]
+            }
+            return $name
+        }
         ring {
             lassign [dict get $parameters box] x1 y1 x2 y2
             return [format "ring_%s_w%s_%sx%s" [dict get $parameters tap] \

@@ -1,0 +1,118 @@
+# Ratioed current mirror
+
+namespace eval reuprim {}
+
+proc reuprim::mirror_defaults {} {
+    return {type n w 1 l 8 ratio {1 1} cascode 0 ring 0.5}
+}
+
+proc reuprim::mirror_convert {parameters} {
+    return [convert_lengths $parameters {w l ring}]
+}
+
+proc reuprim::mirror_dialog {parameters} {
+    magic::add_selectlist type "Device (n nfet_01v8, p pfet_01v8)" {n p} $parameters
+    magic::add_entry w "Unit width per finger (um)" $parameters
+    magic::add_entry l "Length (um)" $parameters
+    magic::add_entry ratio "Ratio, input and output units" $parameters
+    magic::add_selectlist cascode "Cascode (0 simple, 1 cascode)" {0 1} $parameters
+    magic::add_entry ring "Guard ring width (um)" $parameters
+}
+
+proc reuprim::mirror_check {parameters} {
+    check_keys mirror $parameters {type w l ratio cascode ring}
+    check_choice mirror $parameters type {n p}
+    check_length mirror $parameters w [rule diff_min_width] 0.01
+    check_length mirror $parameters l [rule gate_min_length] 0.01
+    check_choice mirror $parameters cascode {0 1}
+    set ratio [dict get $parameters ratio]
+    if {[llength $ratio] != 2} {
+        error "mirror: parameter ratio must be two positive integers, not \"$ratio\""
+    }
+    foreach count $ratio {
+        if {![string is integer -strict $count] || $count < 1 || $count > 16} {
+            error "mirror: parameter ratio must be two positive integers up to 16, not \"$ratio\""
+        }
+    }
+    check_length mirror $parameters ring [rule ring_min_width] 0.01
+    return $parameters
+}
+
+# Order of the units of both branches along the row
+#
+# The order reads the same from either end, so both branches share their
+# centroid.  When both counts are odd no such order exists, and each branch
+# gets twice its count of units.
+proc reuprim::mirror_pattern {ratio} {
+    lassign $ratio inputs outputs
+    if {$inputs % 2 == 1 && $outputs % 2 == 1} {
+        set inputs [expr {2 * $inputs}]
+        set outputs [expr {2 * $outputs}]
+    }
+    set half_in [expr {$inputs / 2}]
+    set half_out [expr {$outputs / 2}]
+    set half {}
+    set placed_in 0
+    set placed_out 0
+    while {$placed_in < $half_in || $placed_out < $half_out} {
+        set need_in [expr {$half_in == 0 ? 0.0 : double($half_in - $placed_in) / $half_in}]
+        set need_out [expr {$half_out == 0 ? 0.0 : double($half_out - $placed_out) / $half_out}]
+        if {$need_in >= $need_out && $placed_in < $half_in} {
+            lappend half I
+            incr placed_in
+        } else {
+            lappend half O
+            incr placed_out
+        }
+    }
+    set middle {}
+    if {$inputs % 2 == 1} {lappend middle I}
+    if {$outputs % 2 == 1} {lappend middle O}
+    return [concat $half $middle [lreverse $half]]
+}
+
+proc reuprim::mirror_layout {parameters} {
+    set cascode [dict get $parameters cascode]
+    set fingers [list {B XDUM1}]
+    set regions {S S}
+    set devices {}
+    set serial {I 0 O 0}
+    foreach unit [mirror_pattern [dict get $parameters ratio]] {
+        set branch [dict get {I 1 O 2} $unit]
+        set drain D$branch
+        set middle M$branch
+        foreach side {1 2} {
+            dict incr serial $unit
+            set index [dict get $serial $unit]
+            if {$cascode} {
+                lappend devices [list XM$unit$index $middle G S] [list XC$unit$index $drain GC $middle]
+            } else {
+                lappend devices [list X$unit$index $drain G S]
+            }
+        }
+        if {$cascode} {
+            lappend fingers {G {}} {GC {}} {GC {}} {G {}}
+            lappend regions $middle $drain $middle S
+        } else {
+            lappend fingers {G {}} {G {}}
+            lappend regions $drain S
+        }
+    }
+    lappend fingers {B XDUM2}
+    lappend regions S
+    if {$cascode} {
+        set tracks {S M1 M2 D1 D2}
+        set gates {G GC}
+        set ports {D1 D2 G GC S B}
+    } else {
+        set tracks {S D1 D2}
+        set gates {G}
+        set ports {D1 D2 G S B}
+    }
+    return [row_layout [dict get $parameters type] [dict get $parameters w] [dict get $parameters l] \
+        $fingers $regions $devices $tracks $gates $ports [dict get $parameters ring]]
+}
+
+proc reuprim::mirror_draw {parameters} {
+    return [draw_layout [mirror_layout $parameters]]
+}

@@ -8,8 +8,9 @@ and writes a reference SPICE subcircuit beside the layout. The library will be
 proved by a grounded, flux-controlled memristor-emulator synapse built only from
 these primitives.
 
-Release 0.1 is in progress. The tap guard ring and the common-centroid
-differential pair are built, pass drc and pex in sign-off, and the pairs pass
+Release 0.1 is in progress. The tap guard ring, the common-centroid
+differential pair, the ratioed mirror and the two-PMOS active resistor are
+built and pass drc and pex in sign-off, and every instance with devices passes
 lvs. What is still open is listed in `signoff/pending`.
 
 ## What you need
@@ -72,6 +73,41 @@ the drain beside it. The ports are `D1 D2 G1 G2 S B`, where `B` is the ring
 that in one row both row ends are drains of side 1, so `D1` carries the
 dummies' junction and overlap capacitance. Use two rows where both drains must
 see the same load.
+
+### Ratioed mirror (`mirror`)
+
+| Parameter | Meaning | Legal values |
+|---|---|---|
+| `type` | device | `n` (nfet_01v8) or `p` (pfet_01v8) |
+| `w` | width of one finger, um | at least 0.42, in steps of 0.01 |
+| `l` | gate length, um | at least 0.15, in steps of 0.01 |
+| `ratio` | units of the input and of the output branch | two integers from 1 to 16 |
+| `cascode` | cascode devices above the mirror devices | 0 or 1 |
+| `ring` | width of the guard ring, um | at least 0.41, in steps of 0.01 |
+
+A unit is two fingers that share a drain, with sources between the units and
+at both row ends, so the dummy at each end has its gate on `B` and both
+diffusions on `S`. The units are placed in an order that reads the same from
+either end, so both branches share their centroid. When both counts of the
+ratio are odd no such order exists, and each branch gets twice its count of
+units. In a cascode unit the four fingers are mirror, cascode, cascode,
+mirror, so both branches see the same drain wiring. The ports are
+`D1 D2 G S B` (input drain, output drain, gate, source, ring), with `GC` after
+`G` for the cascode gate.
+
+### Matched two-PMOS active resistor (`actres`)
+
+| Parameter | Meaning | Legal values |
+|---|---|---|
+| `w` | width of one finger, um | at least 0.42, in steps of 0.01 |
+| `l` | gate length, um | at least 0.15, in steps of 0.01 |
+| `nf` | fingers of each PMOS | 1 to 16 |
+| `ring` | width of the n-tap ring, um | at least 0.41, in steps of 0.01 |
+
+Both pfet_01v8 share both terminals `A` and `B`, with their gates `G1` and
+`G2` in the order G1 G2 G2 G1 along the row. The n-well is the ring's port
+`W`, so that you can tie it to XREF or drive it. The synapse drives the
+resistor in antiphase (A and B at XREF plus and minus v, both gates on VP).
 
 ### Tap guard ring (`ring`)
 
