@@ -19,7 +19,7 @@ set synapse_sizes {
         node_run    vref
     }
     multiplier {type p w 4 l 0.15 well vref}
-    resistor {type p w 1 l 8 count 2 gates vp well xref between {x xb}}
+    resistor {type p w 1 l 8 count 2 gates vp well xref between {x xb} primitive actres_w1_l8_f1}
     integrating_capacitor {side 45}
     level_shift_capacitor {side 32}
     gate_switch {type n w 0.42 l 4 well isolated body gate off vss}
