@@ -151,6 +151,8 @@ proc layoutcheck::enclosure {taps devices} {
 }
 
 # Devices of an .ext file as {x y gate source drain}, and its port names
+#
+# A capacitor has two terminals, which come back as gate and source.
 proc layoutcheck::read_ext {path} {
     set channel [open $path r]
     set lines [split [read $channel] \n]
@@ -165,11 +167,12 @@ proc layoutcheck::read_ext {path} {
             while {[llength $fields] > 0 && [string match "*=*" [lindex $fields 0]]} {
                 set fields [lrange $fields 1 end]
             }
-            if {[llength $fields] < 9} {
+            # Substrate, then name, length and attributes of each terminal
+            if {[llength $fields] < 7} {
                 error "$path has a device line that cannot be read: $line"
             }
             lappend devices [list [lindex $line 3] [lindex $line 4] \
-                [lindex $fields 1] [lindex $fields 3] [lindex $fields 6]]
+                [lindex $fields 1] [lindex $fields 4] [lindex $fields 7]]
         }
     }
     return [list $devices $ports]

@@ -111,3 +111,10 @@ def test_mirror_and_resistor_faults_fail(layout_case, case, cell, message):
     code, lines = layout_case(case, [cell])
     assert code == 1
     assert any(line.startswith(f"layout: {cell}: FAIL: {message}") for line in lines), lines
+
+
+def test_dummy_on_two_nets_fails(layout_case):
+    code, lines = layout_case("layout_dummy_joins.tcl", ["ccpair_n_dummy_joins"])
+    assert code == 1
+    assert any(line.startswith("layout: ccpair_n_dummy_joins: FAIL: dummy at the left end") and "joins" in line
+               for line in lines), lines
