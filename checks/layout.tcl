@@ -6,21 +6,25 @@
 
 namespace eval layoutcheck {
 
-    # What each primitive must have, by cell name.  The ring is the tap type
-    # of a closed ring around every device, and dummies names the net that the
-    # gate of the dummy at each row end must be on.
+    # What each primitive must have, by cell name.  ring lists the tap types
+    # of the closed rings: a p-tap ring must enclose every nfet and an n-tap
+    # ring every pfet.  dummies lists the nets that the gate of the dummy at
+    # each row end may be on.  units asks for a ring of dummy MiM units, each
+    # with its top plate on its bottom plate.
     variable requirements {
         ccpair_n_* {ring p dummies B}
         ccpair_p_* {ring n dummies B}
         mirror_n_* {ring p dummies B}
         mirror_p_* {ring n dummies B}
         actres_*   {ring n dummies W}
+        tgate_*    {ring {p n} dummies {VSS VDD}}
+        mimarray_* {units 1}
         ring_p_*   {ring p}
         ring_n_*   {ring n}
     }
 
     variable tap_layers {p {psubdiff psubdiffcont} n {nsubdiff nsubdiffcont}}
-    variable device_layers {nmos pmos}
+    variable enclosed_layers {p nmos n pmos}
 }
 
 proc layoutcheck::requirement {cell} {
@@ -191,8 +195,8 @@ proc layoutcheck::dummy_faults {devices ports tie} {
             lassign $device x - gate source drain
             if {[lsearch -exact $ports $gate] < 0} {
                 lappend faults "dummy gate floats at the $end end of the row at y $y (gate on $gate)"
-            } elseif {$gate ne $tie} {
-                lappend faults "missing dummy at the $end end of the row at y $y (end gate on $gate, not $tie)"
+            } elseif {$gate ni $tie} {
+                lappend faults "missing dummy at the $end end of the row at y $y (end gate on $gate, not [join $tie { or }])"
             } elseif {$source ne $drain} {
                 lappend faults "dummy at the $end end of the row at y $y joins $source and $drain"
             }
@@ -201,44 +205,86 @@ proc layoutcheck::dummy_faults {devices ports tie} {
     return $faults
 }
 
+# Ring of dummy MiM units: every unit on the edge of the grid is a dummy
+proc layoutcheck::unit_faults {devices} {
+    if {[llength $devices] == 0} {
+        return [list "no MiM unit"]
+    }
+    set xs [lsort -integer -unique [lmap device $devices {lindex $device 0}]]
+    set ys [lsort -integer -unique [lmap device $devices {lindex $device 1}]]
+    set faults {}
+    set found {}
+    foreach device $devices {
+        lassign $device x y top bottom
+        dict set found $x,$y 1
+        set edge [expr {$x == [lindex $xs 0] || $x == [lindex $xs end] || $y == [lindex $ys 0] || $y == [lindex $ys end]}]
+        if {$edge && $top ne $bottom} {
+            lappend faults "unit at x $x, y $y on the edge is not a dummy (top on $top, bottom on $bottom)"
+        }
+    }
+    foreach x $xs {
+        foreach y $ys {
+            set edge [expr {$x == [lindex $xs 0] || $x == [lindex $xs end] || $y == [lindex $ys 0] || $y == [lindex $ys end]}]
+            if {$edge && ![dict exists $found $x,$y]} {
+                lappend faults "missing dummy unit at x $x, y $y"
+            }
+        }
+    }
+    return $faults
+}
+
+# Extract a cell with Magic and read its devices and ports
+proc layoutcheck::extracted {cell folder scratch} {
+    set here [pwd]
+    cd $folder
+    load $cell
+    cd $scratch
+    extract all
+    cd $here
+    set ext [file join $scratch $cell.ext]
+    if {![file readable $ext]} {
+        error "Magic wrote no extraction of $cell"
+    }
+    return [read_ext $ext]
+}
+
 # Check one cell; returns a list of faults
 proc layoutcheck::check_cell {cell folder scratch} {
     variable tap_layers
-    variable device_layers
+    variable enclosed_layers
     set entry [requirement $cell]
     set path [file join $folder $cell.mag]
     if {![file readable $path]} {
         error "cannot read $path"
     }
     set layers [read_mag $path]
-    set devices [rects $layers $device_layers]
     set faults {}
 
-    # Ring
-    set tap [dict get $entry ring]
-    switch -- [enclosure [rects $layers [dict get $tap_layers $tap]] $devices] {
-        open {lappend faults "ring is not closed ($tap-tap)"}
-        outside {lappend faults "ring does not enclose every device ($tap-tap)"}
+    # Rings, each around the devices of its own type
+    if {[dict exists $entry ring]} {
+        foreach tap [dict get $entry ring] {
+            set devices [rects $layers [dict get $enclosed_layers $tap]]
+            switch -- [enclosure [rects $layers [dict get $tap_layers $tap]] $devices] {
+                open {lappend faults "ring is not closed ($tap-tap)"}
+                outside {lappend faults "ring does not enclose every device ($tap-tap)"}
+            }
+        }
     }
 
     # Dummies, from Magic's extraction
     if {[dict exists $entry dummies]} {
-        if {[llength $devices] == 0} {
+        if {[llength [rects $layers {nmos pmos}]] == 0} {
             lappend faults "no device where dummies are required"
         } else {
-            set here [pwd]
-            cd $folder
-            load $cell
-            cd $scratch
-            extract all
-            cd $here
-            set ext [file join $scratch $cell.ext]
-            if {![file readable $ext]} {
-                error "Magic wrote no extraction of $cell"
-            }
-            lassign [read_ext $ext] extracted ports
-            lappend faults {*}[dummy_faults $extracted $ports [dict get $entry dummies]]
+            lassign [extracted $cell $folder $scratch] devices ports
+            lappend faults {*}[dummy_faults $devices $ports [dict get $entry dummies]]
         }
+    }
+
+    # Dummy MiM units
+    if {[dict exists $entry units]} {
+        lassign [extracted $cell $folder $scratch] devices ports
+        lappend faults {*}[unit_faults $devices]
     }
     return $faults
 }

@@ -148,8 +148,10 @@ block is built.
      - Minor
      - The reset switch is sized to the tgate row, and the release phase is
        timed at that corner to settle within 1 mV.
-     - The transmission gate primitive's tgate row (written in the locked
-       limits, not yet run). The synapse release (loop bench).
+     - The transmission gate primitive's ``tgate_on_resistance`` row: the
+       extracted ``tgate_n2_p4_l0p15_f22x22`` reaches at most 22.0 kohm at
+       ss_cap_high, -40 C, 1.62 V (``signoff run signoff/primitives.toml``).
+       The synapse release (loop bench).
    * - 12
      - Mismatch ran only at tt, where the memory swing is largest.
      - Minor
@@ -242,8 +244,8 @@ block is built.
      - ``make study-corners`` (Bias-scheme study, commit b3df62a): with node switches of nfet W=18
        and pfet W=36, and Z steered away until the release, the node is within
        0.21 mV of VREF at the release at ss, -40 C, 1.62 V after a move of
-       1 us. The transmission gate primitive's tgate row (written in the locked
-       limits, not yet run) follows.
+       1 us. The transmission gate primitive's ``tgate_on_resistance`` row reads at
+       most 22.0 kohm on the extracted reference gate.
 
 Cases filed after the second review
 -----------------------------------

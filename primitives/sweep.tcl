@@ -25,6 +25,13 @@ set instances {
     actres_w1_l8_f1           actres {w 1 l 8 nf 1 ring 0.5}
     actres_w1_l4_f2           actres {w 1 l 4 nf 2 ring 0.5}
     actres_w2_l8_f2           actres {w 2 l 8 nf 2 ring 0.5}
+    tgate_n2_p4_l0p15_f22x22  tgate  {wn 2 wp 4 l 0.15 nfn 22 nfp 22 ring 0.5}
+    tgate_n1_p2_l0p15_f1x1    tgate  {wn 1 wp 2 l 0.15 nfn 1 nfp 1 ring 0.5}
+    tgate_n0p42_p0p84_l0p5_f2x2 tgate {wn 0.42 wp 0.84 l 0.5 nfn 2 nfp 2 ring 0.5}
+    mimarray_u30_r2x1         mimarray {unit 30 ratio {2 1}}
+    mimarray_u5_r2x1          mimarray {unit 5 ratio {2 1}}
+    mimarray_u4_r1x1          mimarray {unit 4 ratio {1 1}}
+    mimarray_u3_r1x3          mimarray {unit 3 ratio {1 3}}
     ring_p_w0p5_6x4           ring   {tap p width 0.5 box {0 0 6 4}}
     ring_n_w0p5_6x4           ring   {tap n width 0.5 box {0 0 6 4}}
     ring_p_w1_10x3            ring   {tap p width 1 box {0 0 10 3}}

@@ -19,13 +19,18 @@ BAD = [
     ("sweep_ring_unknown_tap.tcl", "ring_x_w0p5_6x4", "parameter tap must be one of p, n"),
     ("sweep_ring_bad_box.tcl", "ring_p_w0p5_6x4", "parameter box must be four numbers"),
     ("sweep_wrong_name.tcl", "ccpair_n_w2_l0p5_f2_r2", 'the parameters make the name "ccpair_n_w1p5_l0p5_f2_r1"'),
-    ("sweep_unknown_generator.tcl", "tgate_n_w1_l1", 'no generator "tgate"'),
+    ("sweep_unknown_generator.tcl", "opamp_n_w1_l1", 'no generator "opamp"'),
     ("sweep_mirror_bad_ratio.tcl", "mirror_n_w1_l8_r1x1", "parameter ratio must be two positive integers"),
     ("sweep_mirror_zero_ratio.tcl", "mirror_n_w1_l8_r0x1", "parameter ratio must be two positive integers"),
     ("sweep_mirror_narrow.tcl", "mirror_n_w0p3_l8_r1x1", "parameter w = 0.3 um is below the minimum of 0.42 um"),
     ("sweep_mirror_unknown_type.tcl", "mirror_x_w1_l8_r1x1", "parameter type must be one of n, p"),
     ("sweep_actres_short.tcl", "actres_w1_l0p1_f1", "parameter l = 0.1 um is below the minimum of 0.15 um"),
     ("sweep_actres_no_fingers.tcl", "actres_w1_l8_f0", "parameter nf must be a number of fingers from 1 to 16"),
+    ("sweep_tgate_narrow.tcl", "tgate_n0p3_p2_l0p15_f1x1", "parameter wn = 0.3 um is below the minimum of 0.42 um"),
+    ("sweep_tgate_no_fingers.tcl", "tgate_n1_p2_l0p15_f1x0", "parameter nfp must be a number of fingers from 1 to 32"),
+    ("sweep_mim_small.tcl", "mimarray_u1_r2x1", "parameter unit = 1 um is below the minimum of 2.0 um"),
+    ("sweep_mim_three.tcl", "mimarray_u5_r2x1", "parameter ratio must be two positive integers, one for each capacitor"),
+    ("sweep_mim_garbled.tcl", "mimarray_u5_r2x1", "parameter ratio must be two positive integers up to 32"),
 ]
 
 

@@ -170,3 +170,26 @@ def test_instance_names_of_mirror_and_resistor(tcl):
     """))
     assert result["mirror"] == "mirror_p_w2_l2_r2x3_c"
     assert result["resistor"] == "actres_w1_l8_f1"
+
+
+@pytest.mark.parametrize("ratio, counts", [("2 1", (2, 1)), ("1 1", (2, 2)), ("1 3", (2, 6)), ("4 2", (4, 2)), ("3 4", (3, 4))])
+def test_mim_units_are_point_symmetric(tcl, ratio, counts):
+    result = values(tcl(f'puts "grid=[join [reuprim::mimarray_pattern {{{ratio}}}] |]"'))
+    grid = [row.split() for row in result["grid"].split("|")]
+    flat = [cell for row in grid for cell in row]
+    assert (flat.count("C1"), flat.count("C2")) == counts
+    assert all(grid[r][c] == grid[-1 - r][-1 - c] for r in range(len(grid)) for c in range(len(grid[0])))
+
+
+def test_transmission_gate_devices(tcl):
+    result = values(tcl("""
+        set layout [reuprim::tgate_layout {wn 1 wp 2 l 0.15 nfn 2 nfp 3 ring 0.5}]
+        foreach device [dict get $layout devices] { puts "[lindex $device 0]=[lrange $device 1 5]" }
+    """))
+    active = {name: device.split() for name, device in result.items() if not name.startswith("XDUM")}
+    assert sorted(name[:2] for name in active) == ["XN"] * 2 + ["XP"] * 3
+    for name, device in active.items():
+        gate, body, model = ("EN", "VSS", "sky130_fd_pr__nfet_01v8") if name.startswith("XN") else \
+            ("ENB", "VDD", "sky130_fd_pr__pfet_01v8")
+        assert sorted((device[0], device[2])) == ["A", "B"] and device[1] == gate
+        assert device[3:] == [body, model]

@@ -118,3 +118,14 @@ def test_dummy_on_two_nets_fails(layout_case):
     assert code == 1
     assert any(line.startswith("layout: ccpair_n_dummy_joins: FAIL: dummy at the left end") and "joins" in line
                for line in lines), lines
+
+
+@pytest.mark.parametrize("case, cell, message", [
+    ("layout_tgate_no_ring.tcl", "tgate_no_ring", "ring is not closed (p-tap)"),
+    ("layout_mim_no_dummy.tcl", "mimarray_no_dummy", "missing dummy unit"),
+    ("layout_mim_dummy_open.tcl", "mimarray_dummy_open", "unit at x"),
+])
+def test_transmission_gate_and_mim_faults_fail(layout_case, case, cell, message):
+    code, lines = layout_case(case, [cell])
+    assert code == 1
+    assert any(line.startswith(f"layout: {cell}: FAIL: {message}") for line in lines), lines

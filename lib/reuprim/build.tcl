@@ -38,6 +38,19 @@ proc reuprim::instance_name {generator parameters} {
             }
             return $name
         }
+        tgate {
+            set name [format "tgate_n%s_p%s_l%s_f%sx%s" [name_number [dict get $parameters wn]] \
+                [name_number [dict get $parameters wp]] [name_number [dict get $parameters l]] \
+                [dict get $parameters nfn] [dict get $parameters nfp]]
+            if {[dict get $parameters ring] != 0.5} {
+                append name _g[name_number [dict get $parameters ring]]
+            }
+            return $name
+        }
+        mimarray {
+            lassign [dict get $parameters ratio] first second
+            return [format "mimarray_u%s_r%sx%s" [name_number [dict get $parameters unit]] $first $second]
+        }
         ring {
             lassign [dict get $parameters box] x1 y1 x2 y2
             return [format "ring_%s_w%s_%sx%s" [dict get $parameters tap] \

@@ -25,6 +25,8 @@ namespace eval reuprim {
         m1_width          0.14 \
         m1_spacing        0.14 \
         via1              0.26 \
+        via2              0.28 \
+        m3_strap          0.40 \
         via1_end          0.05 \
         m2_track          0.36 \
         m2_spacing        0.20 \

@@ -8,10 +8,11 @@ and writes a reference SPICE subcircuit beside the layout. The library will be
 proved by a grounded, flux-controlled memristor-emulator synapse built only from
 these primitives.
 
-Release 0.1 is in progress. The tap guard ring, the common-centroid
-differential pair, the ratioed mirror and the two-PMOS active resistor are
-built and pass drc and pex in sign-off, and every instance with devices passes
-lvs. What is still open is listed in `signoff/pending`.
+Release 0.1 is in progress. All six primitives are built (tap guard ring,
+common-centroid differential pair, ratioed mirror, two-PMOS active resistor,
+transmission gate and MiM capacitor array) and pass drc and pex in sign-off,
+and every instance with devices passes lvs. What is still open is listed in
+`signoff/pending`.
 
 ## What you need
 
@@ -108,6 +109,39 @@ Both pfet_01v8 share both terminals `A` and `B`, with their gates `G1` and
 `G2` in the order G1 G2 G2 G1 along the row. The n-well is the ring's port
 `W`, so that you can tie it to XREF or drive it. The synapse drives the
 resistor in antiphase (A and B at XREF plus and minus v, both gates on VP).
+
+### Transmission gate (`tgate`)
+
+| Parameter | Meaning | Legal values |
+|---|---|---|
+| `wn`, `wp` | width of one nfet and one pfet finger, um | at least 0.42, in steps of 0.01 |
+| `l` | gate length of both, um | at least 0.15, in steps of 0.01 |
+| `nfn`, `nfp` | fingers of the nfet and of the pfet | 1 to 32 |
+| `ring` | width of both rings, um | at least 0.41, in steps of 0.01 |
+
+The nfet row sits in a p-tap ring (`VSS`) and the pfet row above it in an
+n-tap ring and its n-well (`VDD`). Every finger lies between `A` and `B`, and
+met3 straps join `A` and `B` of both rows. `EN` drives the nfet gates and `ENB`
+the pfet gates. The dummy at each row end has its gate on its ring. The variant
+with the nfet in an isolated p-well is not built yet.
+
+### MiM capacitor array (`mimarray`)
+
+| Parameter | Meaning | Legal values |
+|---|---|---|
+| `unit` | side of one cap_mim_m3_1 unit, um | at least 2, in steps of 0.01 |
+| `ratio` | units of `C1` and of `C2` | two integers from 1 to 32 |
+
+The units of both capacitors fill a grid in pairs that are point-symmetric
+about its centre, so both share their centroid, and a ring of dummy units
+surrounds them, each with its top plate tied to the bottom plate. When both
+counts are odd, both are doubled. The bottom plates form one net `BOT` on met3,
+in a band under each row. The top plates connect on met4: units of `C1` up
+into the channel above their row, units of `C2` down into the channel below,
+with tracks that stay off the bottom plate. The array takes two capacitors
+only, because each row has one channel above and one below. Draw no device
+under the array, since the PDK's full rules forbid diffusion, poly and wells
+under a MiM capacitor.
 
 ### Tap guard ring (`ring`)
 
