@@ -17,7 +17,7 @@ namespace eval layoutcheck {
         mirror_n_* {ring p dummies B}
         mirror_p_* {ring n dummies B}
         actres_*   {ring n dummies W}
-        tgate_*    {ring {p n} dummies {VSS VDD}}
+        tgate_*    {ring {p n} dummies {VSS VDD BN}}
         mimarray_* {units 1}
         ring_p_*   {ring p}
         ring_n_*   {ring n}

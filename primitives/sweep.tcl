@@ -28,6 +28,7 @@ set instances {
     tgate_n2_p4_l0p15_f22x22  tgate  {wn 2 wp 4 l 0.15 nfn 22 nfp 22 ring 0.5}
     tgate_n1_p2_l0p15_f1x1    tgate  {wn 1 wp 2 l 0.15 nfn 1 nfp 1 ring 0.5}
     tgate_n0p42_p0p84_l0p5_f2x2 tgate {wn 0.42 wp 0.84 l 0.5 nfn 2 nfp 2 ring 0.5}
+    tgate_n0p42_p0p84_l4_f1x1_iso tgate {wn 0.42 wp 0.84 l 4 nfn 1 nfp 1 ring 0.5 iso 1}
     mimarray_u30_r2x1         mimarray {unit 30 ratio {2 1}}
     mimarray_u5_r2x1          mimarray {unit 5 ratio {2 1}}
     mimarray_u4_r1x1          mimarray {unit 4 ratio {1 1}}

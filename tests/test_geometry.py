@@ -193,3 +193,17 @@ def test_transmission_gate_devices(tcl):
             ("ENB", "VDD", "sky130_fd_pr__pfet_01v8")
         assert sorted((device[0], device[2])) == ["A", "B"] and device[1] == gate
         assert device[3:] == [body, model]
+
+
+def test_isolated_gate_has_its_body_as_a_port(tcl):
+    result = values(tcl("""
+        set layout [reuprim::tgate_layout {wn 0.42 wp 0.84 l 4 nfn 1 nfp 1 ring 0.5 iso 1}]
+        puts "ports=[dict get $layout ports]"
+        puts "layers=[lsort -unique [lmap shape [dict get $layout shapes] {lindex $shape 0}]]"
+        foreach device [dict get $layout devices] { puts "[lindex $device 0]=[lrange $device 1 4]" }
+        puts "name=[reuprim::instance_name tgate {wn 0.42 wp 0.84 l 4 nfn 1 nfp 1 ring 0.5 iso 1}]"
+    """))
+    assert result["ports"] == "A B EN ENB BN DNW VDD"
+    assert "dnwell" in result["layers"].split()
+    assert result["XN1"].split()[3] == "BN"
+    assert result["name"] == "tgate_n0p42_p0p84_l4_f1x1_iso"

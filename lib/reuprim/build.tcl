@@ -42,6 +42,9 @@ proc reuprim::instance_name {generator parameters} {
             set name [format "tgate_n%s_p%s_l%s_f%sx%s" [name_number [dict get $parameters wn]] \
                 [name_number [dict get $parameters wp]] [name_number [dict get $parameters l]] \
                 [dict get $parameters nfn] [dict get $parameters nfp]]
+            if {[dict exists $parameters iso] && [dict get $parameters iso]} {
+                append name _iso
+            }
             if {[dict get $parameters ring] != 0.5} {
                 append name _g[name_number [dict get $parameters ring]]
             }

@@ -75,7 +75,7 @@ proc reuprim::device_layers {type} {
 }
 
 # Tap ring shapes around box, whose edges are the ring's inner edges
-proc reuprim::ring_shapes {tap width box} {
+proc reuprim::ring_shapes {tap width box {fill_well 1}} {
     set surround [expr {($width - [rule contact]) / 2.0}]
     switch -- $tap {
         p {set diff psd; set cont psc}
@@ -83,7 +83,7 @@ proc reuprim::ring_shapes {tap width box} {
         default {error "unknown tap type \"$tap\""}
     }
     set shapes {}
-    if {$tap eq "n"} {
+    if {$tap eq "n" && $fill_well} {
         lassign [grow $box [expr {$width + [rule well_surround]}]] x1 y1 x2 y2
         lappend shapes [rect nwell $x1 $y1 $x2 $y2]
     }

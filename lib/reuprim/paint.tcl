@@ -3,7 +3,7 @@
 namespace eval reuprim {
     # Order matters: diffusion under poly makes the gate, contacts go on
     # finished diffusion, and each via goes on the metal below it.
-    variable paint_order {nwell ndiff pdiff psd nsd poly ndc pdc psc nsc pc li mcon m1 via1 m2 via2 m3 mimcap mimcc via3 m4}
+    variable paint_order {dnwell nwell ndiff pdiff psd nsd poly ndc pdc psc nsc pc li mcon m1 via1 m2 via2 m3 mimcap mimcc via3 m4}
 
     # Folder for the reference netlist that each draw writes
     variable netlist_dir .

@@ -37,6 +37,10 @@ namespace eval reuprim {
         ring_min_width    0.41 \
         tap_cont_surround 0.12 \
         well_surround     0.18 \
+        dnwell_to_ptap    1.0 \
+        dnwell_well_in    1.03 \
+        dnwell_well_out   0.4 \
+        dnwell_to_nwell   4.5 \
     ]
 }
 

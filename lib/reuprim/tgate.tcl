@@ -3,7 +3,7 @@
 namespace eval reuprim {}
 
 proc reuprim::tgate_defaults {} {
-    return {wn 2 wp 4 l 0.15 nfn 2 nfp 2 ring 0.5}
+    return {wn 2 wp 4 l 0.15 nfn 2 nfp 2 ring 0.5 iso 0}
 }
 
 proc reuprim::tgate_convert {parameters} {
@@ -17,6 +17,7 @@ proc reuprim::tgate_dialog {parameters} {
     magic::add_entry nfn "nfet fingers" $parameters
     magic::add_entry nfp "pfet fingers" $parameters
     magic::add_entry ring "Guard ring width (um)" $parameters
+    magic::add_selectlist iso "nfet in an isolated p-well (0 no, 1 yes)" {0 1} $parameters
 }
 
 proc reuprim::tgate_check {parameters} {
@@ -31,6 +32,9 @@ proc reuprim::tgate_check {parameters} {
         }
     }
     check_length tgate $parameters ring [rule ring_min_width] 0.01
+    if {[dict exists $parameters iso]} {
+        check_choice tgate $parameters iso {0 1}
+    }
     return $parameters
 }
 
@@ -73,9 +77,27 @@ proc reuprim::shift_layout {layout dy} {
 proc reuprim::tgate_layout {parameters} {
     set length [dict get $parameters l]
     set ring [dict get $parameters ring]
-    set lower [tgate_row n [dict get $parameters wn] $length [dict get $parameters nfn] EN VSS $ring]
+    set iso [expr {[dict exists $parameters iso] && [dict get $parameters iso]}]
+    set body [expr {$iso ? "BN" : "VSS"}]
+    set lower [tgate_row n [dict get $parameters wn] $length [dict get $parameters nfn] EN $body $ring]
+
+    # Isolated p-well: deep n-well under the nfet ring, in an n-well and n-tap guard
+    if {$iso} {
+        set dnwell [grow [dict get $lower box] [expr {[rule dnwell_to_ptap] + [rule dnwell_well_in]}]]
+        set guard_inner [grow $dnwell [expr {-[rule dnwell_well_in]}]]
+        set well_width [expr {[rule dnwell_well_in] + [rule dnwell_well_out]}]
+        set tap_box [grow $guard_inner [expr {($well_width - $ring) / 2.0}]]
+        set extra [list [rect dnwell {*}$dnwell]]
+        lappend extra {*}[frame nwell $guard_inner 0 $well_width]
+        lappend extra {*}[ring_shapes n $ring $tap_box 0]
+        dict set lower shapes [concat $extra [dict get $lower shapes]]
+        dict lappend lower labels [ring_label DNW $ring $tap_box]
+        dict set lower box [grow $guard_inner $well_width]
+    }
     set upper [tgate_row p [dict get $parameters wp] $length [dict get $parameters nfp] ENB VDD $ring]
-    set gap [expr {[rule well_surround] + 1.0}]
+    # An isolated p-well keeps other n-wells 4.5 um from its deep n-well
+    set gap [expr {$iso ? [rule dnwell_to_nwell] - [rule dnwell_well_out] + [rule well_surround] + 0.1 \
+                        : [rule well_surround] + 1.0}]
     set dy [expr {[lindex [dict get $lower box] 3] - [lindex [dict get $upper box] 1] + $gap}]
     set upper [shift_layout $upper $dy]
 
@@ -127,7 +149,8 @@ proc reuprim::tgate_layout {parameters} {
     lassign [dict get $lower box] x1 y1 x2 y2
     lassign [dict get $upper box] ux1 uy1 ux2 uy2
     set box [list [expr {min($x1, $ux1)}] $y1 [expr {max($x2, $ux2)}] $uy2]
-    return [dict create shapes $shapes labels $labels ports {A B EN ENB VSS VDD} \
+    set ports [expr {$iso ? {A B EN ENB BN DNW VDD} : {A B EN ENB VSS VDD}}]
+    return [dict create shapes $shapes labels $labels ports $ports \
         devices [concat [dict get $lower devices] [dict get $upper devices]] box $box]
 }
 

@@ -118,12 +118,17 @@ resistor in antiphase (A and B at XREF plus and minus v, both gates on VP).
 | `l` | gate length of both, um | at least 0.15, in steps of 0.01 |
 | `nfn`, `nfp` | fingers of the nfet and of the pfet | 1 to 32 |
 | `ring` | width of both rings, um | at least 0.41, in steps of 0.01 |
+| `iso` | nfet in an isolated p-well | 0 or 1 |
 
 The nfet row sits in a p-tap ring (`VSS`) and the pfet row above it in an
 n-tap ring and its n-well (`VDD`). Every finger lies between `A` and `B`, and
 met3 straps join `A` and `B` of both rows. `EN` drives the nfet gates and `ENB`
-the pfet gates. The dummy at each row end has its gate on its ring. The variant
-with the nfet in an isolated p-well is not built yet.
+the pfet gates. The dummy at each row end has its gate on its ring. With
+`iso 1` the nfet's p-tap ring is its body `BN` in a deep n-well, which an
+n-well and n-tap guard ring (`DNW`) surrounds, and the ports are
+`A B EN ENB BN DNW VDD`. Use it for nodes that go below VSS, with `BN` on the
+switched node and the gate held at VSS when off. The pfet row then sits 4.5 um
+from the deep n-well.
 
 ### MiM capacitor array (`mimarray`)
 
