@@ -9,7 +9,7 @@ CONFIGS = signoff/primitives.toml
 
 export PDK_ROOT
 
-.PHONY: all primitives check-layout study-smoke study-review $(addprefix study-,$(STUDY_SETS)) test pytest signoff clean
+.PHONY: all primitives pictures check-layout study-smoke study-review $(addprefix study-,$(STUDY_SETS)) test pytest signoff clean
 
 all: primitives
 
@@ -42,6 +42,10 @@ study-review:
 	cd build/review && OMP_NUM_THREADS=1 ngspice -b ../../study/review/pfet_conductance.cir > pfet_conductance.log 2>&1
 	$(PYTHON) study/review/bootstrap_release.py
 	$(PYTHON) study/review/tuning_range.py
+
+# Pictures of the reference instances for the datasheet
+pictures: primitives
+	klayout -zz -r primitives/picture.py
 
 test: primitives check-layout study-smoke pytest signoff
 
