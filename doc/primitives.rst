@@ -1,0 +1,396 @@
+Primitives
+==========
+
+reuprim draws six matched primitives for SKY130 1.8 V. Each generator is a Tcl
+procedure in the package ``reuprim``, draws the primitive with its dummies and
+ring, labels every port on metal, and writes the reference netlist of the cell
+from its parameters. The figures below were measured by ``signoff run
+signoff/primitives.toml`` on commit 1b5a8c4, on the extracted reference
+instances, at every corner, temperature and supply that the row names. The
+locked limits are in ``signoff/primitives.limits.toml``.
+
+Using a generator
+-----------------
+
+In an interactive Magic session with the sky130A technology and your layout
+loaded, load the package and place a primitive through Magic's gencell
+interface:
+
+.. code-block:: tcl
+
+   lappend auto_path /path/to/reuprim/lib
+   package require reuprim
+   magic::gencell reuprim::ccpair xpair1 type n w 3 l 1 nf 4 rows 2 ring 0.5
+
+The cell keeps its parameters as a property, so ``magic::gencell
+reuprim::ccpair xpair1 nf 2`` redraws it like a device of the PDK. Each draw
+writes ``CELL.spice`` to ``$reuprim::netlist_dir`` (the current folder unless
+you set it). gencell only prints a parameter error and draws the cell anyway,
+so call ``reuprim::NAME_check`` first where an error must stop you. The batch
+build (``make``) checks every instance of ``primitives/sweep.tcl`` first, names
+each cell after its parameters, and writes nothing for an instance whose
+parameters fail. Its error names the instance and the parameter.
+
+Common-centroid differential pair (``ccpair``)
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Legal values
+   * - ``type``
+     - device
+     - ``n`` (nfet_01v8) or ``p`` (pfet_01v8)
+   * - ``w``
+     - width of one finger, um
+     - at least 0.42, in steps of 0.01
+   * - ``l``
+     - gate length, um
+     - at least 0.15, in steps of 0.01
+   * - ``nf``
+     - fingers per side
+     - even, at least 2
+   * - ``rows``
+     - rows of fingers
+     - 1 (A B B A along one row) or 2 (second row with the sides exchanged)
+   * - ``ring``
+     - width of the guard ring, um
+     - at least 0.41, in steps of 0.01
+
+
+One finger of each side shares a source diffusion, and these pairs of fingers
+alternate in direction along the row, so neighbours share a drain. A dummy
+finger sits at each row end, with its gate on the body and both diffusions on
+the drain beside it. The ports are ``D1 D2 G1 G2 S B``, where ``B`` is the ring
+(p-tap ring in the substrate for ``n``, n-tap ring in the n-well for ``p``). Note
+that in one row both row ends are drains of side 1, so ``D1`` carries the
+dummies' junction and overlap capacitance. Use two rows where both drains must
+see the same load.
+
+The build refuses a width below 0.42 um, a length below 0.15 um, a size off the 0.01 um step, an odd or missing finger count, a row count other than 1 or 2, an unknown ``type``, a ring below 0.41 um or a missing parameter.
+
+.. image:: pictures/ccpair_n_w3_l1_f4_r2.png
+   :width: 80%
+
+The reference pair is ``ccpair_n_w3_l1_f4_r2`` (nfet_01v8, W=3 L=1, four
+fingers per side, two rows), extracted with wiring resistance and measured by
+``benches/primitives/ccpair.sp`` at 1 uA of tail current with both drains held
+at VDD - 0.7 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Worst
+     - Where
+   * - input offset sigma, 40 mismatch samples
+     - at most 2 mV
+     - 1.357 mV
+     - tt
+   * - systematic offset, extracted, no mismatch
+     - at most 0.1 mV
+     - 0.0006 mV
+     - tt, 27 C, 1.62 V
+
+Ratioed mirror (``mirror``)
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Legal values
+   * - ``type``
+     - device
+     - ``n`` (nfet_01v8) or ``p`` (pfet_01v8)
+   * - ``w``
+     - width of one finger, um
+     - at least 0.42, in steps of 0.01
+   * - ``l``
+     - gate length, um
+     - at least 0.15, in steps of 0.01
+   * - ``ratio``
+     - units of the input and of the output branch
+     - two integers from 1 to 16
+   * - ``cascode``
+     - cascode devices above the mirror devices
+     - 0 or 1
+   * - ``ring``
+     - width of the guard ring, um
+     - at least 0.41, in steps of 0.01
+
+
+A unit is two fingers that share a drain, with sources between the units and
+at both row ends, so the dummy at each end has its gate on ``B`` and both
+diffusions on ``S``. The units are placed in an order that reads the same from
+either end, so both branches share their centroid. When both counts of the
+ratio are odd no such order exists, and each branch gets twice its count of
+units. In a cascode unit the four fingers are mirror, cascode, cascode,
+mirror, so both branches see the same drain wiring. The ports are
+``D1 D2 G S B`` (input drain, output drain, gate, source, ring), with ``GC`` after
+``G`` for the cascode gate.
+
+The build refuses a ratio that is not two integers from 1 to 16, a unit below the PDK's minimum, a size off the 0.01 um step, an unknown ``type`` or a ``cascode`` other than 0 or 1.
+
+.. image:: pictures/mirror_n_w1_l8_r1x1_c.png
+   :width: 80%
+
+The reference mirrors are ``mirror_n_w1_l8_r1x1`` and its cascode
+``mirror_n_w1_l8_r1x1_c``, measured by ``benches/primitives/mirror.sp`` at
+5 uA, with the output held at the input's drain voltage for the ratio and at
+0.9 V for the output resistance. The cascode gate comes from a diode of a fifth
+of the branch's W/L at the same current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Worst
+     - Where
+   * - ratio error, simple and cascode, extracted
+     - at most 1%
+     - 0.039%
+     - ff_cap_low, -40 C, 1.62 V
+   * - ratio sigma, 40 mismatch samples
+     - at most 1%
+     - 0.600%
+     - tt
+   * - cascode output resistance
+     - at least 20 Mohm
+     - 63.7 Mohm
+     - ss_cap_high, 125 C, 1.62 V
+
+Matched two-PMOS active resistor (``actres``)
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Legal values
+   * - ``w``
+     - width of one finger, um
+     - at least 0.42, in steps of 0.01
+   * - ``l``
+     - gate length, um
+     - at least 0.15, in steps of 0.01
+   * - ``nf``
+     - fingers of each PMOS
+     - 1 to 16
+   * - ``ring``
+     - width of the n-tap ring, um
+     - at least 0.41, in steps of 0.01
+
+
+Both pfet_01v8 share both terminals ``A`` and ``B``, with their gates ``G1`` and
+``G2`` in the order G1 G2 G2 G1 along the row. The n-well is the ring's port
+``W``, so that you can tie it to XREF or drive it. The synapse drives the
+resistor in antiphase (A and B at XREF plus and minus v, both gates on VP).
+
+The build refuses a width or length below the PDK's minimum, a finger count outside 1 to 16 or a ring below 0.41 um.
+
+.. image:: pictures/actres_w1_l8_f1.png
+   :width: 80%
+
+The reference resistor is ``actres_w1_l8_f1``, the synapse's, extracted with
+wiring resistance and driven in antiphase by ``benches/primitives/actres.sp``
+(A and B at 1.2 V plus and minus v, gates at 0 V, n-well at 1.2 V). The
+formula row misses: the square law with upCox from gm^2/(2 Id) of one PMOS in
+saturation at the same source-gate voltage overestimates Req, because the
+PMOS runs in moderate inversion at 0.23 V of overdrive. It stays open in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Worst
+     - Where
+   * - Req against the square-law formula
+     - at most 10%
+     - 22.2% (missed)
+     - tt
+   * - even-order residue at 0.2 V
+     - at most 2%
+     - 0.072%
+     - sf_cap_high, 125 C, 1.62 V
+
+Transmission gate (``tgate``)
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Legal values
+   * - ``wn``, ``wp``
+     - width of one nfet and one pfet finger, um
+     - at least 0.42, in steps of 0.01
+   * - ``l``
+     - gate length of both, um
+     - at least 0.15, in steps of 0.01
+   * - ``nfn``, ``nfp``
+     - fingers of the nfet and of the pfet
+     - 1 to 32
+   * - ``ring``
+     - width of both rings, um
+     - at least 0.41, in steps of 0.01
+   * - ``iso``
+     - nfet in an isolated p-well
+     - 0 or 1
+
+
+The nfet row sits in a p-tap ring (``VSS``) and the pfet row above it in an
+n-tap ring and its n-well (``VDD``). Every finger lies between ``A`` and ``B``, and
+met3 straps join ``A`` and ``B`` of both rows. ``EN`` drives the nfet gates and ``ENB``
+the pfet gates. The dummy at each row end has its gate on its ring. With
+``iso 1`` the nfet's p-tap ring is its body ``BN`` in a deep n-well, which an
+n-well and n-tap guard ring (``DNW``) surrounds, and the ports are
+``A B EN ENB BN DNW VDD``. Use it for nodes that go below VSS, with ``BN`` on the
+switched node and the gate held at VSS when off. The pfet row then sits 4.5 um
+from the deep n-well.
+
+The build refuses a width or length below the PDK's minimum, a finger count outside 1 to 32, a ring below 0.41 um or an ``iso`` other than 0 or 1.
+
+.. image:: pictures/tgate_n2_p4_l0p15_f22x22.png
+   :width: 80%
+
+The reference gate is ``tgate_n2_p4_l0p15_f22x22`` (22 fingers of nfet W=2
+and of pfet W=4), extracted with wiring resistance and measured by
+``benches/primitives/tgate.sp`` with A swept from 0.7 V to 1.1 V and B 10 mV
+below it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Worst
+     - Where
+   * - largest on resistance, 0.7 V to 1.1 V
+     - at most 25 kohm
+     - 22.0 kohm
+     - ss_cap_high, -40 C, 1.62 V
+
+MiM capacitor array (``mimarray``)
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Legal values
+   * - ``unit``
+     - side of one cap_mim_m3_1 unit, um
+     - at least 2, in steps of 0.01
+   * - ``ratio``
+     - units of ``C1`` and of ``C2``
+     - two integers from 1 to 32
+
+
+The units of both capacitors fill a grid in pairs that are point-symmetric
+about its centre, so both share their centroid, and a ring of dummy units
+surrounds them, each with its top plate tied to the bottom plate. When both
+counts are odd, both are doubled. The bottom plates form one net ``BOT`` on met3,
+in a band under each row. The top plates connect on met4: units of ``C1`` up
+into the channel above their row, units of ``C2`` down into the channel below,
+with tracks that stay off the bottom plate. The array takes two capacitors
+only, because each row has one channel above and one below. Draw no device
+under the array, since the PDK's full rules forbid diffusion, poly and wells
+under a MiM capacitor.
+
+The build refuses a unit below 2 um, a ratio that is not two integers from 1 to 32 (three or more capacitors are refused).
+
+.. image:: pictures/mimarray_u5_r2x1.png
+   :width: 80%
+
+The reference array is ``mimarray_u30_r2x1`` (the synapse's ratio of 2 to 1
+in 30 um units), measured by ``benches/primitives/mimarray.sp`` with the
+bottom plate driven and both top plates at virtual ground. The picture shows
+``mimarray_u5_r2x1``, which has the same plan. With 5 um units the same
+testbench reads 2.4% to 3.1% on the extracted ``mimarray_u5_r2x1`` (``signoff
+sim`` on a copy of the testbench, commit 1b5a8c4), because the edges of the
+pads and the top-plate tracks do not scale with the unit count. Use units of
+30 um or more where the ratio matters to 0.5%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Worst
+     - Where
+   * - ratio error, extracted
+     - at most 0.5%
+     - 0.441%
+     - ff_cap_low
+
+Tap guard ring (``ring``)
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Legal values
+   * - ``tap``
+     - ring type
+     - ``p`` (p-tap in the substrate) or ``n`` (n-tap in an n-well)
+   * - ``width``
+     - ring width, um
+     - at least 0.41, in steps of 0.01
+   * - ``box``
+     - inner edges of the ring, ``x1 y1 x2 y2`` in um
+     - at least 0.5 um on each side
+   * - ``cell``
+     - a loaded cell to enclose instead of ``box``
+     - 
+   * - ``clearance``
+     - space between that cell and the ring, um
+     - at least 0.3
+
+
+The ring has li and met1 over its whole width and one port, ``B``. An n-tap ring
+draws its n-well over everything inside it.
+
+The build refuses an unknown ``tap``, a width below 0.41 um, a ``box`` that is not four numbers on the 0.005 um grid or is smaller than 0.5 um, or a ``cell`` that is not loaded.
+
+.. image:: pictures/ring_p_w0p5_6x4.png
+   :width: 80%
+
+The ring has no figure of its own. signoff's lvs refuses a cell without a
+device, so ``tests/test_ring_extraction.py`` stands in for it on every ring of
+the sweep: Magic extracts one net ``B`` and no device.
+
+The sweep
+---------
+
+``primitives/sweep.tcl`` lists the 44 instances that ``make`` builds and
+``signoff/primitives.toml`` signs off: 15 pairs, 9 mirrors, 5 resistors, 5
+transmission gates, 6 MiM arrays and 4 rings, the reference instances among
+them. Each instance is held to the PDK's KLayout deck and Magic's full rules,
+netgen lvs and extraction, and to the layout check (the user guide's chapter
+Layout check).
+
+Release 0.1
+-----------
+
+No tag is cut, because ``signoff/pending`` still holds rows of the
+primitives:
+
+- ``actres_formula_error`` misses at 22.2% against 10%, for the reason given
+  above. W=1.5 L=12, W=2 L=16 and W=2 L=8 gave 26.4%, 28.6% and 28.5% on the
+  schematic at tt, so the size does not bring it within the limit at the
+  synapse's source-gate voltage.
+- lvs of the four rings on their own is refused by signoff for want of a
+  device, and the project's own extraction test stands in.
