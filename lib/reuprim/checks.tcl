@@ -30,6 +30,19 @@ proc reuprim::check_length {generator parameters key minimum step} {
     }
 }
 
+# A list of exactly two positive integers up to a maximum, such as a ratio
+proc reuprim::check_pair {generator parameters key maximum {what ""}} {
+    set value [dict get $parameters $key]
+    if {[llength $value] != 2} {
+        error "$generator: parameter $key must be two positive integers$what, not \"$value\""
+    }
+    foreach count $value {
+        if {![string is integer -strict $count] || $count < 1 || $count > $maximum} {
+            error "$generator: parameter $key must be two positive integers up to $maximum, not \"$value\""
+        }
+    }
+}
+
 # Lengths from a SPICE line (3u, 500n) to um
 proc reuprim::convert_lengths {parameters keys} {
     foreach key $keys {

@@ -38,15 +38,7 @@ proc reuprim::mimarray_dialog {parameters} {
 proc reuprim::mimarray_check {parameters} {
     check_keys mimarray $parameters {unit ratio}
     check_length mimarray $parameters unit [mim min_unit] 0.01
-    set ratio [dict get $parameters ratio]
-    if {[llength $ratio] != 2} {
-        error "mimarray: parameter ratio must be two positive integers, one for each capacitor, not \"$ratio\""
-    }
-    foreach count $ratio {
-        if {![string is integer -strict $count] || $count < 1 || $count > 32} {
-            error "mimarray: parameter ratio must be two positive integers up to 32, not \"$ratio\""
-        }
-    }
+    check_pair mimarray $parameters ratio 32 ", one for each capacitor"
     return $parameters
 }
 

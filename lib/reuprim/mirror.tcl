@@ -25,15 +25,7 @@ proc reuprim::mirror_check {parameters} {
     check_length mirror $parameters w [rule diff_min_width] 0.01
     check_length mirror $parameters l [rule gate_min_length] 0.01
     check_choice mirror $parameters cascode {0 1}
-    set ratio [dict get $parameters ratio]
-    if {[llength $ratio] != 2} {
-        error "mirror: parameter ratio must be two positive integers, not \"$ratio\""
-    }
-    foreach count $ratio {
-        if {![string is integer -strict $count] || $count < 1 || $count > 16} {
-            error "mirror: parameter ratio must be two positive integers up to 16, not \"$ratio\""
-        }
-    }
+    check_pair mirror $parameters ratio 16
     check_length mirror $parameters ring [rule ring_min_width] 0.01
     return $parameters
 }
