@@ -15,8 +15,8 @@ Cost
 
 The budget for the whole of CI is 100 CPU-minutes, so that a machine with two
 cores finishes within 60 minutes. The figures below were measured on a clean
-clone of commit d7af6ae, on an 8-core machine of the project's kind. The
-two-core figure was taken on the same machine with the run held to two cores
+clone of commit 6b71015, on an 8-core machine of the project's kind. The
+two-core figures were taken on the same machine with the run held to two cores
 by ``taskset -c 0,1``. CPU time is user plus system time from
 ``/usr/bin/time``.
 
@@ -29,19 +29,26 @@ by ``taskset -c 0,1``. CPU time is user plus system time from
      - CPU time
    * - ``HOME=$(mktemp -d) /usr/bin/time bash .ci/run``
      - 8
-     - 63 s
-     - 1.7 min
+     - 122 s
+     - 4.2 min
    * - ``HOME=$(mktemp -d) /usr/bin/time taskset -c 0,1 bash .ci/run``
      - 2
-     - 79 s
-     - 1.6 min
+     - 172 s
+     - 4.0 min
+   * - ``/usr/bin/time signoff run signoff/primitives.toml``
+     - 8
+     - 23 s
+     - 2.4 min
+   * - ``/usr/bin/time taskset -c 0,1 signoff run signoff/primitives.toml``
+     - 2
+     - 78 s
+     - 2.4 min
 
-The sign-off run of the primitives alone took 8 s and 0.7 CPU-minutes on
-eight cores, and 23 s on two, on commit 6bb08e1. CI uses about 2% of its
-budget. Most of the time goes to the tests (about 45 s on eight cores, most of
-it in the layout check's cases, the offset bench's sign test and the study's
-smoke run, each of which loads the PDK's models in ngspice), to the study's
-smoke run in ``make test`` and, in the sign-off run, to the 85 simulations of
-the pair's spec rows, drc and lvs of 15 instances, and the planted guard-ring
-gap, which rebuilds the instances and runs the layout check in a copy of the
-project. The study's sets other than the smoke run are not part of CI.
+CI uses about 4% of its budget. The tests take about 80 s (149 tests, one
+process, most of it in Magic and in ngspice loading the PDK's models). In the
+sign-off run, drc, lvs and extraction of 44 instances, the 85 simulations of
+the pair's rows, the mirror, resistor, gate and array rows at every point and
+the planted guard-ring gap, which rebuilds the instances and runs the layout
+check in a copy of the project, take the rest. The study's sets other than the
+smoke run are not part of CI. All seven of them (about 2750 ngspice runs) took
+about 17 minutes on seven workers of the same machine.
