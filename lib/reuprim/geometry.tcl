@@ -210,6 +210,22 @@ proc reuprim::via1 {x y} {
     return [centred via1 $x $y [rule via1] [rule via1]]
 }
 
+# Pitch, pads and tracks of a finger row, as variables for dict with
+proc reuprim::finger_metrics {width length} {
+    set sd [ccpair_sd_width $length]
+    set track [rule m2_track]
+    return [dict create \
+        sd $sd \
+        pitch [expr {$length + $sd}] \
+        half_cont [expr {[rule contact] / 2.0}] \
+        half_via [expr {[rule via1] / 2.0}] \
+        pad [expr {max($length, [rule contact] + 2 * [rule poly_cont_surround])}] \
+        pad_half [expr {[rule contact] / 2.0 + [rule poly_cont_end]}] \
+        track $track \
+        track_pitch [expr {$track + [rule m2_spacing]}] \
+        contact_y [expr {$width + [rule gate_to_polycont]}]]
+}
+
 # Vertical m1 strap with a via onto each m2 track span {bottom top}
 proc reuprim::strap {x1 spans} {
     set x2 [expr {$x1 + [rule via1]}]
@@ -245,15 +261,8 @@ proc reuprim::ccpair_layout {parameters} {
     set diffcont [dict get $layers diffcont]
     set model [dict get $layers model]
 
-    set sd [ccpair_sd_width $length]
-    set pitch [expr {$length + $sd}]
-    set half_cont [expr {[rule contact] / 2.0}]
-    set half_via [expr {[rule via1] / 2.0}]
-    set pad [expr {max($length, [rule contact] + 2 * [rule poly_cont_surround])}]
-    set pad_half [expr {[rule contact] / 2.0 + [rule poly_cont_end]}]
-    set track [rule m2_track]
-    set track_pitch [expr {$track + [rule m2_spacing]}]
-    set contact_y [expr {$width + [rule gate_to_polycont]}]
+    set metrics [finger_metrics $width $length]
+    dict with metrics {}
 
     set pattern [ccpair_pattern $fingers $rows]
     set count [expr {[llength [lindex $pattern 0]] + 2}]

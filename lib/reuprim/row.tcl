@@ -21,15 +21,8 @@ proc reuprim::row_layout {type width length fingers regions devices sd_tracks ga
         error "row of $count fingers needs [expr {$count + 1}] regions, not [llength $regions]"
     }
 
-    set sd [ccpair_sd_width $length]
-    set pitch [expr {$length + $sd}]
-    set half_cont [expr {[rule contact] / 2.0}]
-    set half_via [expr {[rule via1] / 2.0}]
-    set pad [expr {max($length, [rule contact] + 2 * [rule poly_cont_surround])}]
-    set pad_half [expr {[rule contact] / 2.0 + [rule poly_cont_end]}]
-    set track [rule m2_track]
-    set track_pitch [expr {$track + [rule m2_spacing]}]
-    set contact_y [expr {$width + [rule gate_to_polycont]}]
+    set metrics [finger_metrics $width $length]
+    dict with metrics {}
     set row_right [expr {$count * $pitch}]
 
     # Tracks below the row, the nearest at the top

@@ -1,22 +1,14 @@
 #!/usr/bin/env python3
 # Bootstrap release offset
-import pathlib
 import re
 
 import numpy as np
 
-here = pathlib.Path(__file__).resolve().parent
-output = here.parent.parent / "build" / "review"
+from review_log import output, read_log
+
 peak = 0.2
 releases = ["-0.2", "0", "0.2"]
 
-
-def read_log(name):
-    log_path = output / f"{name}.log"
-    if not log_path.exists():
-        raise SystemExit(f"{log_path} is missing: run make study-review first")
-    print(f"reading {log_path}", flush=True)
-    return log_path.read_text()
 
 
 def pair_current(release):

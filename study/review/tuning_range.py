@@ -1,24 +1,16 @@
 #!/usr/bin/env python3
 # Tuning range over VP
-import pathlib
 import re
 
 import numpy as np
 
-here = pathlib.Path(__file__).resolve().parent
-output = here.parent.parent / "build" / "review"
+from review_log import output, read_log
+
 xref = 1.2
 memory_at_zero = 0.2
 memory_floor = (1.2 - 1) / (1.2 + 1)
 resistors = {"w2l2": "W=2 L=2", "w1l4": "W=1 L=4"}
 
-
-def read_log(name):
-    log_path = output / f"{name}.log"
-    if not log_path.exists():
-        raise SystemExit(f"{log_path} is missing: run make study-review first")
-    print(f"reading {log_path}", flush=True)
-    return log_path.read_text()
 
 
 # run the one-device deck and read its measurements
