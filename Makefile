@@ -6,25 +6,30 @@ WORKERS ?= 2
 STUDY_SETS = tt corners options mismatch drift dvcc dcsplit
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS = signoff/primitives.toml
+RESISTOR_REQ ?= 120e3
+SHELL = /bin/bash
+.SHELLFLAGS = -o pipefail -c
 
 export PDK_ROOT
 
-.PHONY: all primitives pictures check-layout study-smoke study-review $(addprefix study-,$(STUDY_SETS)) test pytest signoff clean
+.PHONY: all primitives sizes pictures check-layout study-smoke study-review $(addprefix study-,$(STUDY_SETS)) test pytest signoff clean
 
 all: primitives
 
 # Build every primitive instance into build/
 primitives:
 	@mkdir -p build
-	@$(MAGIC) primitives/build.tcl > build/primitives.log 2>&1; status=$$?; \
-	    grep '^build:' build/primitives.log; \
-	    if [ $$status -ne 0 ]; then tail -n 20 build/primitives.log; exit 1; fi
+	@$(MAGIC) primitives/build.tcl 2>&1 | tee build/primitives.log | grep --line-buffered '^build:' \
+	    || { tail -n 20 build/primitives.log; exit 1; }
 
 # Check rings and dummies of every built instance
 check-layout:
-	@$(MAGIC) checks/layout.tcl > build/layout.log 2>&1; status=$$?; \
-	    grep '^layout:' build/layout.log; \
-	    if [ $$status -ne 0 ]; then grep -v '^layout:' build/layout.log | tail -n 5; exit 1; fi
+	@$(MAGIC) checks/layout.tcl 2>&1 | tee build/layout.log | grep --line-buffered '^layout:' \
+	    || { grep -v '^layout:' build/layout.log | tail -n 5; exit 1; }
+
+# Size the active resistor for RESISTOR_REQ at tt
+sizes:
+	tclsh cells/dvcc/size.tcl -req $(RESISTOR_REQ)
 
 # Smoke run of the bias-scheme study: tt, 1 MHz, incremental
 study-smoke:

@@ -316,6 +316,8 @@ if {[llength $cells] == 0} {
 
 set scratch [file join $folder layoutcheck]
 file mkdir $scratch
+# Flush each line, so that make shows every cell as it is checked
+fconfigure stdout -buffering line
 set failed 0
 foreach cell $cells {
     if {[catch {layoutcheck::check_cell $cell $magdir $scratch} faults]} {

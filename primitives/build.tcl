@@ -21,6 +21,9 @@ if {[llength $instances] % 3 != 0 || [llength $instances] == 0} {
 }
 
 # Build each instance, stopping at the first error
+# Flush each line, so that make shows every cell as it is built
+fconfigure stdout -buffering line
+
 set count 0
 foreach {name generator parameters} $instances {
     if {[catch {reuprim::build_instance $name $generator $parameters $folder} message]} {

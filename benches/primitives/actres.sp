@@ -1,7 +1,7 @@
 actres formula and even-order testbench
 
 * set the synapse's antiphase drive: A and B move by plus and minus v about XREF
-.param xref=1.2 vp=0 small=0.01 peak=0.2 width=1 length=8 fingers=1
+.param xref=1.2 vp=0 width=1 length=8 fingers=1 vds=0.01 step=0.005
 
 xres a b vp vp xref actres_w1_l8_f1
 va a 0 {xref}
@@ -13,25 +13,35 @@ vvp vp 0 {vp}
 * connects to nothing here; the rows still step it.
 vvdd vdd 0 {vdd}
 
-* one PMOS of the pair at the same source-gate voltage, in saturation, for upCox and Vth
-xprobe drain vp xref xref sky130_fd_pr__pfet_01v8 w={width} l={length}
-vdrain drain 0 {xref-0.6}
+* one finger of the resistor's PMOS in triode at its source-gate voltage, for upCox and Vth
+xprobe drain gate xref xref sky130_fd_pr__pfet_01v8 w={width} l={length}
+vdrain drain 0 {xref-vds}
+vgate gate 0 {vp}
 
-* pair size, read back by the analysis
+* sizes and levels, read back by the analysis
 vsize size 0 {2*fingers*width/length}
+vlength lsize 0 {length/width}
+vvds vdsval 0 {vds}
+vstep stepval 0 {step}
 
 .control
 op
 
-* upCox and Vth of one PMOS, and the formula
 * Values go into variables, because each op opens a plot of its own.
-let gm = @m.xprobe.msky130_fd_pr__pfet_01v8[gm]
-let id = abs(@m.xprobe.msky130_fd_pr__pfet_01v8[id])
-let vth = abs(@m.xprobe.msky130_fd_pr__pfet_01v8[vth])
+let vsg = v(xref) - v(vp)
+set vsg = "$&vsg"
 let ratio = v(size)
-let upcox = gm * gm / (2 * id * ratio / 2)
-let req_formula = 1 / (2 * upcox * ratio * (v(xref) - v(vp) - vth))
-set req_formula = "$&req_formula"
+set ratio = "$&ratio"
+let shape = v(lsize)
+set shape = "$&shape"
+let vds = v(vdsval)
+set vds = "$&vds"
+let step = v(stepval)
+set step = "$&step"
+let low = v(vp) - step / 2
+let high = v(vp) + step / 2
+set gate_low = "$&low"
+set gate_high = "$&high"
 let plus = v(xref) + 0.01
 let minus = v(xref) - 0.01
 set small_plus = "$&plus"
@@ -40,6 +50,22 @@ let plus = v(xref) + 0.2
 let minus = v(xref) - 0.2
 set peak_plus = "$&plus"
 set peak_minus = "$&minus"
+
+* upCox and Vth by linear extrapolation of the triode current
+alter vgate dc = $gate_low
+op
+let current = abs(i(vdrain))
+set current_plus = "$&current"
+alter vgate dc = $gate_high
+op
+let current = abs(i(vdrain))
+let slope = ($current_plus - current) / $step
+let upcox = slope * $shape / $vds
+let vth = $vsg - ($current_plus + current) / (2 * slope) - $vds / 2
+let req_formula = 1 / (2 * upcox * $ratio * ($vsg - vth))
+set upcox = "$&upcox"
+set vth = "$&vth"
+set req_formula = "$&req_formula"
 
 * measured resistance at plus and minus 10 mV
 alter va dc = $small_plus
@@ -69,6 +95,9 @@ set even_order_pct = "$&even"
 
 echo "req_ohm = $req"
 echo "req_formula_ohm = $req_formula"
+let upcox_ua = 1e6 * $upcox
+echo "upcox_ua_per_v2 = $&upcox_ua"
+echo "vth_v = $vth"
 echo "req_error_pct = $req_error_pct"
 echo "even_order_pct = $even_order_pct"
 .endc
