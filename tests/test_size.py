@@ -68,8 +68,8 @@ def test_garbled_target_fails(tmp_path):
 
 # Reading ngspice's output
 @pytest.mark.parametrize("case, message", [
-    ("size_garbled.log", 'printed "1.3x1E-07" for plus_l1p25, which is not a number'),
-    ("size_missing.log", "printed no minus_l1p25"),
+    ("size_garbled.txt", 'printed "1.3x1E-07" for plus_l1p25, which is not a number'),
+    ("size_missing.txt", "printed no minus_l1p25"),
 ])
 def test_bad_ngspice_output_fails(case, message, tmp_path):
     text = (CASES / case).read_text()
