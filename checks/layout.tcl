@@ -10,7 +10,8 @@ namespace eval layoutcheck {
     # of the closed rings: a p-tap ring must enclose every nfet and an n-tap
     # ring every pfet.  dummies lists the nets that the gate of the dummy at
     # each row end may be on.  units asks for a ring of dummy MiM units, each
-    # with its top plate on its bottom plate.
+    # with its top plate on its bottom plate.  device names the gate layer
+    # that a ring built around a transistor must hold.
     variable requirements {
         ccpair_n_* {ring p dummies B}
         ccpair_p_* {ring n dummies B}
@@ -19,6 +20,8 @@ namespace eval layoutcheck {
         actres_*   {ring n dummies W}
         tgate_*    {ring {p n} dummies {VSS VDD BN}}
         mimarray_* {units 1}
+        ring_p_*_fet_* {ring p device nmos}
+        ring_n_*_fet_* {ring n device pmos}
         ring_p_*   {ring p}
         ring_n_*   {ring n}
     }
@@ -268,6 +271,14 @@ proc layoutcheck::check_cell {cell folder scratch} {
                 open {lappend faults "ring is not closed ($tap-tap)"}
                 outside {lappend faults "ring does not enclose every device ($tap-tap)"}
             }
+        }
+    }
+
+    # Transistor that the ring is built around
+    if {[dict exists $entry device]} {
+        set layer [dict get $entry device]
+        if {[llength [rects $layers $layer]] == 0} {
+            lappend faults "no $layer device inside the ring"
         }
     }
 

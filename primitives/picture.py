@@ -11,7 +11,7 @@ REFERENCES = [
     "actres_w1_l8_f1",
     "tgate_n2_p4_l0p15_f22x22",
     "mimarray_u5_r2x1",
-    "ring_p_w0p5_6x4",
+    "ring_p_w0p5_6x4_fet_w1_l0p5",
 ]
 
 root = pathlib.Path(__file__).resolve().parent.parent

@@ -44,8 +44,8 @@ set instances {
     mimarray_u3_r1x3          mimarray {unit 3 ratio {1 3}}
     mimarray_u2_r4x1          mimarray {unit 2 ratio {4 1}}
     mimarray_u10_r3x2         mimarray {unit 10 ratio {3 2}}
-    ring_p_w0p5_6x4           ring   {tap p width 0.5 box {0 0 6 4}}
-    ring_n_w0p5_6x4           ring   {tap n width 0.5 box {0 0 6 4}}
-    ring_p_w1_10x3            ring   {tap p width 1 box {0 0 10 3}}
-    ring_n_w0p8_3x8           ring   {tap n width 0.8 box {0 0 3 8}}
+    ring_p_w0p5_6x4_fet_w1_l0p5      ring {tap p width 0.5 box {0 0 6 4} fet 1 w 1 l 0.5}
+    ring_n_w0p5_6x4_fet_w0p42_l0p15  ring {tap n width 0.5 box {0 0 6 4} fet 1 w 0.42 l 0.15}
+    ring_p_w1_10x3_fet_w0p8_l2       ring {tap p width 1 box {0 0 10 3} fet 1 w 0.8 l 2}
+    ring_n_w0p8_3x8_fet_w3_l0p5      ring {tap n width 0.8 box {0 0 3 8} fet 1 w 3 l 0.5}
 }

@@ -18,6 +18,20 @@ BAD = [
     ("sweep_ring_narrow.tcl", "ring_p_w0p3_6x4", "parameter width = 0.3 um is below the minimum of 0.41 um"),
     ("sweep_ring_unknown_tap.tcl", "ring_x_w0p5_6x4", "parameter tap must be one of p, n"),
     ("sweep_ring_bad_box.tcl", "ring_p_w0p5_6x4", "parameter box must be four numbers"),
+    ("sweep_ring_fet_narrow.tcl", "ring_p_w0p5_6x4_fet_w0p41_l0p5", "parameter w = 0.41 um is below the minimum of 0.42 um"),
+    ("sweep_ring_fet_short.tcl", "ring_n_w0p5_6x4_fet_w1_l0p14", "parameter l = 0.14 um is below the minimum of 0.15 um"),
+    ("sweep_ring_fet_width_off_step.tcl", "ring_p_w0p5_6x4_fet_w1p005_l0p5",
+     "parameter w = 1.005 um is not a multiple of 0.01 um"),
+    ("sweep_ring_fet_length_off_step.tcl", "ring_n_w0p5_6x4_fet_w1_l0p155",
+     "parameter l = 0.155 um is not a multiple of 0.01 um"),
+    ("sweep_ring_fet_low_box.tcl", "ring_n_w0p5_1p94x2p52_fet_w0p42_l0p15",
+     'parameter box "0 0 1.94 2.52" is too small for the transistor of w = 0.42 um and l = 0.15 um, '
+     "which needs 1.94 x 2.525 um inside the ring"),
+    ("sweep_ring_fet_thin_box.tcl", "ring_p_w0p5_1p935x2p525_fet_w0p42_l0p15",
+     'parameter box "0 0 1.935 2.525" is too small for the transistor'),
+    ("sweep_ring_fet_cell.tcl", "ring_p_core_fet_w1_l0p5", "parameter fet must be 0 when parameter cell names a cell"),
+    ("sweep_ring_fet_garbled.tcl", "ring_p_w0p5_6x4_fet_w1_l0p5", "parameter fet must be one of 0, 1"),
+    ("sweep_ring_fet_missing_width.tcl", "ring_p_w0p5_6x4_fet_l0p5", "missing parameter w"),
     ("sweep_wrong_name.tcl", "ccpair_n_w2_l0p5_f2_r2", 'the parameters make the name "ccpair_n_w1p5_l0p5_f2_r1"'),
     ("sweep_unknown_generator.tcl", "opamp_n_w1_l1", 'no generator "opamp"'),
     ("sweep_mirror_bad_ratio.tcl", "mirror_n_w1_l8_r1x1", "parameter ratio must be two positive integers"),
@@ -91,6 +105,18 @@ def test_ring_netlist_has_only_its_port(build):
     text = (folder / "spice" / "ring_n_w0p5_6x4.spice").read_text()
     assert ".subckt ring_n_w0p5_6x4 B" in text
     assert "\nX" not in text
+
+
+def test_reference_netlist_of_a_ring_around_a_transistor(build):
+    result, folder = build(CASES / "sweep_ring_fet.tcl")
+    assert result.code == 0, result.err
+    for name, model, size in [("ring_p_w0p5_6x4_fet_w1_l0p5", "nfet", ["w=1", "l=0.5"]),
+                              ("ring_n_w0p5_1p94x2p525_fet_w0p42_l0p15", "pfet", ["w=0.42", "l=0.15"])]:
+        lines = (folder / "spice" / f"{name}.spice").read_text().splitlines()
+        print("\n".join(lines))
+        assert lines[1] == f".subckt {name} D G S B"
+        devices = [line.split() for line in lines if line.startswith("X")]
+        assert devices == [["X1", "D", "G", "S", "B", f"sky130_fd_pr__{model}_01v8"] + size]
 
 
 def test_cell_keeps_its_gencell_properties(build, magic):

@@ -111,10 +111,14 @@ def test_instance_names(tcl):
         puts "pair=[reuprim::instance_name ccpair {type n w 1.5 l 0.15 nf 4 rows 2 ring 0.5}]"
         puts "wide=[reuprim::instance_name ccpair {type p w 3 l 1 nf 2 rows 1 ring 0.8}]"
         puts "ring=[reuprim::instance_name ring {tap n width 0.5 box {0 0 6 4}}]"
+        puts "none=[reuprim::instance_name ring {tap n width 0.5 box {0 0 6 4} fet 0 w 1 l 0.5}]"
+        puts "fet=[reuprim::instance_name ring {tap p width 1 box {0 0 10 3} fet 1 w 0.8 l 2}]"
     """))
     assert result["pair"] == "ccpair_n_w1p5_l0p15_f4_r2"
     assert result["wide"] == "ccpair_p_w3_l1_f2_r1_g0p8"
     assert result["ring"] == "ring_n_w0p5_6x4"
+    assert result["none"] == "ring_n_w0p5_6x4"
+    assert result["fet"] == "ring_p_w1_10x3_fet_w0p8_l2"
 
 
 def test_spice_lengths_convert_to_um(tcl):
@@ -207,3 +211,31 @@ def test_isolated_gate_has_its_body_as_a_port(tcl):
     assert "dnwell" in result["layers"].split()
     assert result["XN1"].split()[3] == "BN"
     assert result["name"] == "tgate_n0p42_p0p84_l4_f1x1_iso"
+
+
+@pytest.mark.parametrize("width, length, room", [
+    ("0.42", "0.15", "1.940 2.525"), ("1", "0.5", "2.250 3.105"), ("3", "0.5", "2.250 5.105"),
+])
+def test_ring_transistor_room(tcl, width, length, room):
+    result = values(tcl(f'puts "room=[reuprim::ring_fet_room {width} {length}]"'))
+    assert result["room"] == room
+
+
+@pytest.mark.parametrize("tap, box", [("p", "0 0 6 4"), ("n", "1 2 4 10"), ("p", "0 0 1.94 2.525")])
+def test_ring_transistor_keeps_its_clearance(tcl, tap, box):
+    result = values(tcl(f"""
+        set layout [reuprim::ring_layout {{tap {tap} width 0.5 box {{{box}}} fet 1 w 0.42 l 0.15}}]
+        set inside [lsearch -all -inline -not -regexp [dict get $layout shapes] {{^(psd|psc|nsd|nsc|nwell) }}]
+        set ring [reuprim::ring_shapes {tap} 0.5 {{{box}}}]
+        set inside [lmap shape $inside {{if {{$shape in $ring}} continue; set shape}}]
+        puts "fet=[reuprim::bbox $inside]"
+        puts "ports=[dict get $layout ports]"
+        puts "labels=[lmap label [dict get $layout labels] {{lindex $label 0}}]"
+    """))
+    x1, y1, x2, y2 = (float(value) for value in box.split())
+    left, bottom, right, top = (float(value) for value in result["fet"].split())
+    assert left - x1 >= 0.5 - 1e-9 and x2 - right >= 0.5 - 1e-9
+    assert bottom - y1 >= 0.5 - 1e-9 and y2 - top >= 0.5 - 1e-9
+    assert abs((left - x1) - (x2 - right)) <= 0.005 + 1e-9
+    assert result["ports"] == "D G S B"
+    assert sorted(result["labels"].split()) == ["B", "D", "G", "S"]

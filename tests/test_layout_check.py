@@ -129,3 +129,30 @@ def test_transmission_gate_and_mim_faults_fail(layout_case, case, cell, message)
     code, lines = layout_case(case, [cell])
     assert code == 1
     assert any(line.startswith(f"layout: {cell}: FAIL: {message}") for line in lines), lines
+
+
+def test_rings_around_their_transistor_pass(layout_case):
+    cells = ["ring_p_case_fet_inside", "ring_n_case_fet_inside"]
+    code, lines = layout_case("layout_ring_fet.tcl", cells)
+    assert code == 0
+    for cell in cells:
+        assert f"layout: {cell}: pass" in lines
+
+
+@pytest.mark.parametrize("tap", ["p", "n"])
+def test_transistor_beyond_its_ring_fails(layout_case, tap):
+    cell = f"ring_{tap}_case_fet_outside"
+    code, lines = layout_case("layout_ring_fet_outside.tcl", [cell])
+    assert code == 1
+    assert f"layout: {cell}: FAIL: ring does not enclose every device ({tap}-tap)" in lines
+
+
+@pytest.mark.parametrize("case, cell, message", [
+    ("layout_ring_fet_missing.tcl", "ring_p_case_fet_missing", "no nmos device inside the ring"),
+    ("layout_ring_fet_wrong_type.tcl", "ring_p_case_fet_wrong_type", "no nmos device inside the ring"),
+    ("layout_ring_fet_gap.tcl", "ring_n_case_fet_gap", "ring is not closed (n-tap)"),
+])
+def test_ring_without_its_transistor_or_closure_fails(layout_case, case, cell, message):
+    code, lines = layout_case(case, [cell])
+    assert code == 1
+    assert f"layout: {cell}: FAIL: {message}" in lines

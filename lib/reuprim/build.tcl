@@ -56,9 +56,14 @@ proc reuprim::instance_name {generator parameters} {
         }
         ring {
             lassign [dict get $parameters box] x1 y1 x2 y2
-            return [format "ring_%s_w%s_%sx%s" [dict get $parameters tap] \
+            set name [format "ring_%s_w%s_%sx%s" [dict get $parameters tap] \
                 [name_number [dict get $parameters width]] \
                 [name_number [expr {$x2 - $x1}]] [name_number [expr {$y2 - $y1}]]]
+            if {[ring_has_fet $parameters]} {
+                append name [format "_fet_w%s_l%s" [name_number [dict get $parameters w]] \
+                    [name_number [dict get $parameters l]]]
+            }
+            return $name
         }
     }
     error "no naming rule for generator \"$generator\""
