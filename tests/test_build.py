@@ -178,3 +178,17 @@ def test_ring_encloses_a_named_cell(magic, tmp_path):
     assert guard, result.out + result.err
     assert [float(value) for value in guard[0]] == [-0.18, -0.18, 4.18, 3.18]
     assert 'error=ring: parameter cell names "nothing", which is not loaded' in result.out
+
+
+def test_gencell_makes_a_ring_around_a_transistor(magic, tmp_path):
+    result = magic(f"""
+        set reuprim::netlist_dir {tmp_path}
+        set name [magic::gencell_makecell reuprim::ring tap n width 0.5 box {{0 0 4 4}} fet 1 w 1 l 0.5]
+        puts "made=$name"
+    """)
+    made = [line.split("=", 1)[1] for line in result.out.splitlines() if line.startswith("made=")]
+    assert made, result.out + result.err
+    text = (tmp_path / f"{made[0]}.spice").read_text()
+    print(text)
+    assert f".subckt {made[0]} D G S B\n" in text
+    assert "X1 D G S B sky130_fd_pr__pfet_01v8 w=1 l=0.5\n" in text

@@ -115,7 +115,7 @@ proc reuprim::ring_fet_layout {type width length} {
                  [expr {$drain_x + $half_via + $pad_overhang}] [expr {$sd_via_y + $track / 2.0}]] \
         [centred m2 $gate_x $gate_via_y $track $track]]
     lappend shapes {*}$pads
-    set labels [lmap net {S D G} pad $pads {linsert [lrange $pad 0 end] 0 $net}]
+    set labels [lmap net {S D G} pad $pads {linsert $pad 0 $net}]
 
     set device [list X1 D G S B [dict get $layers model] $width $length]
     return [dict create shapes $shapes labels $labels device $device]
