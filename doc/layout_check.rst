@@ -29,6 +29,12 @@ Requirements
    * - ``ccpair_p_*``
      - closed n-tap ring
      - on ``B``
+   * - ``ring_p_*_fet_*``
+     - closed p-tap ring around an nfet
+     - none
+   * - ``ring_n_*_fet_*``
+     - closed n-tap ring around a pfet
+     - none
    * - ``ring_p_*``
      - closed p-tap ring
      - none
@@ -51,6 +57,8 @@ Rules
    * - ``ring does not enclose every device``
      - a transistor gate can be reached from outside the cell without crossing
        the tap
+   * - ``no nmos device inside the ring`` (or pmos)
+     - a ring that is named for a transistor holds no gate of that type
    * - ``missing dummy at the left end`` (or right)
      - the first or last transistor of a row has its gate on another port
        than the one that the table names

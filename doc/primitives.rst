@@ -351,46 +351,76 @@ Tap guard ring (``ring``)
      - at least 0.41, in steps of 0.01
    * - ``box``
      - inner edges of the ring, ``x1 y1 x2 y2`` in um
-     - at least 0.5 um on each side
+     - at least 0.5 um on each side, and room for the transistor (below)
    * - ``cell``
      - a loaded cell to enclose instead of ``box``
      - 
    * - ``clearance``
      - space between that cell and the ring, um
      - at least 0.3
+   * - ``fet``
+     - one transistor finger inside the ring
+     - 0 (none, the default) or 1, and 0 with ``cell``
+   * - ``w``
+     - width of the transistor, um
+     - at least 0.42, in steps of 0.01
+   * - ``l``
+     - gate length of the transistor, um
+     - at least 0.15, in steps of 0.01
 
 
 The ring has li and met1 over its whole width and one port, ``B``. An n-tap ring
 draws its n-well over everything inside it.
 
-The build refuses an unknown ``tap``, a width below 0.41 um, a ``box`` that is not four numbers on the 0.005 um grid or is smaller than 0.5 um, or a ``cell`` that is not loaded.
+With ``fet 1`` the ring is built around one transistor finger at the centre of
+the box, an nfet_01v8 in a p-tap ring or a pfet_01v8 in the n-tap ring's
+n-well. Its body is the ring. The source is on the left and the drain on the
+right, each joined on met1 to a met2 pad below the diffusion, and the gate
+contact has its met2 pad above. The ports are ``D G S B``, and the reference
+netlist contains the transistor with its body on ``B``. The met2 pads let you
+route the terminals out across the ring's met1. The finger and its pads must
+keep 0.5 um from the ring on every side, so the smallest box for the smallest
+transistor (W=0.42 L=0.15) is 1.94 x 2.525 um. Each um of ``w`` adds one um
+of height, and each um of ``l`` up to one um of width. The batch build names
+the cell with the suffix ``_fet_w..._l...`` (for example
+``ring_p_w0p5_6x4_fet_w1_l0p5``).
 
-.. image:: pictures/ring_p_w0p5_6x4.png
+The build refuses an unknown ``tap``, a width below 0.41 um, a ``box`` that is
+not four numbers on the 0.005 um grid or is smaller than 0.5 um, or a ``cell``
+that is not loaded. With ``fet 1`` it also refuses a ``w`` or ``l`` below the
+PDK's minimum or off the 0.01 um step, a missing ``w`` or ``l``, a ``box`` that
+cannot hold the transistor with its clearance, and a ``cell``. The error names
+the parameter.
+
+.. image:: pictures/ring_p_w0p5_6x4_fet_w1_l0p5.png
    :width: 80%
 
-The ring has no figure of its own. signoff's lvs refuses a cell without a
-device, so ``tests/test_ring_extraction.py`` stands in for it on every ring of
-the sweep: Magic extracts one net ``B`` and no device.
+The ring has no figure of its own. Every ring of the sweep is built around a
+transistor, two around an nfet_01v8 and two around a pfet_01v8, so signoff's
+lvs matches the transistor's body to the ring's port ``B`` and proves that the
+ring is its body contact. lvs passed on all four (``signoff run
+signoff/primitives.toml`` on commit 1a17879). A ring with nothing inside holds
+no device, which signoff's lvs refuses, so ``tests/test_ring_extraction.py``
+covers it instead. It builds two lone rings of each tap type from a sweep of
+its own (``tests/cases/sweep_lone_rings.tcl``) and finds one net ``B`` and no
+device in Magic's extraction of each. The same test extracts a ring of each
+type around its transistor and finds the transistor's body on ``B``.
 
 The sweep
 ---------
 
 ``primitives/sweep.tcl`` lists the 44 instances that ``make`` builds and
 ``signoff/primitives.toml`` signs off: 15 pairs, 9 mirrors, 5 resistors, 5
-transmission gates, 6 MiM arrays and 4 rings, the reference instances among
-them. Each instance is held to the PDK's KLayout deck and Magic's full rules,
-netgen lvs and extraction, and to the layout check (the user guide's chapter
-Layout check).
+transmission gates, 6 MiM arrays and 4 rings (each around one transistor),
+the reference instances among them. Each instance is held to the PDK's KLayout
+deck and Magic's full rules, netgen lvs and extraction, and to the layout check
+(the user guide's chapter Layout check).
 
 Release 0.1
 -----------
 
-No tag is cut, because ``signoff/pending`` still holds rows of the
-primitives:
-
-- ``actres_formula_error`` misses at 22.2% against 10%, for the reason given
-  above. W=1.5 L=12, W=2 L=16 and W=2 L=8 gave 26.4%, 28.6% and 28.5% on the
-  schematic at tt, so the size does not bring it within the limit at the
-  synapse's source-gate voltage.
-- lvs of the four rings on their own is refused by signoff for want of a
-  device, and the project's own extraction test stands in.
+No tag is cut, because ``signoff/pending`` still holds one row of the
+primitives. ``actres_formula_error`` misses at 22.2% against 10%, for the
+reason given above. W=1.5 L=12, W=2 L=16 and W=2 L=8 gave 26.4%, 28.6% and
+28.5% on the schematic at tt, so the size does not bring it within the limit
+at the synapse's source-gate voltage.

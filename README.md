@@ -10,9 +10,8 @@ these primitives.
 
 Release 0.1 is in progress. All six primitives are built (tap guard ring,
 common-centroid differential pair, ratioed mirror, two-PMOS active resistor,
-transmission gate and MiM capacitor array) and pass drc and pex in sign-off,
-and every instance with devices passes lvs. What is still open is listed in
-`signoff/pending`.
+transmission gate and MiM capacitor array) and pass drc, lvs and pex in
+sign-off. What is still open is listed in `signoff/pending`.
 
 ## What you need
 
