@@ -539,3 +539,49 @@ calculations above. No case was run on a cell, at a corner other than tt and
 n-well drive, without the coupling capacitors or the reset switches. Case 5
 scales d from one-device conductances and slopes, not from a loop run, and
 leaves out the change in lobe area and pinch at the top of the range.
+
+Cases found while building the primitives
+-----------------------------------------
+
+Two cases held release 0.1 after the primitives were built. Both were
+reproduced on the primitives' own benches and sign-off runs before they were
+fixed.
+
+.. list-table:: Cases of the primitives and their fixes
+   :header-rows: 1
+   :widths: 4 24 8 40 24
+
+   * - No.
+     - Case
+     - Severity
+     - Fix or rule
+     - Covered by
+   * - P1
+     - The active resistor's Req missed the square-law formula by 22.2% at tt
+       after extraction. upCox came from gm^2/(2 Id) of one PMOS in
+       saturation, which returns about upCox/Abulk (Abulk 1.26 to 1.29), and
+       the threshold of another geometry differs by 40 mV to 120 mV, which is
+       a large part of the 0.23 V overdrive. Three sizes (W=1.5 L=12, W=2
+       L=16, W=2 L=8) gave 26.4%, 28.6% and 28.5%, so the size was not the
+       cause.
+     - Serious
+     - upCox and Vth are read from the triode current of one finger of the
+       resistor's own geometry at its own source-gate voltage, with 10 mV
+       from drain to source, by linear extrapolation. The sizing script
+       ``cells/dvcc/size.tcl`` and ``benches/primitives/actres.sp`` use the
+       same method, so the row measures what the script sizes with.
+     - ``actres_formula_error`` in ``signoff run signoff/primitives.toml``
+       (0.79% at tt on the extracted resistor), and ``tests/test_size.py``
+       (the script against a hand calculation and a simulated pair).
+   * - P2
+     - A tap ring on its own has no device, and signoff's lvs refuses a cell
+       whose schematic holds none, so the ring's body contact was never
+       compared.
+     - Minor
+     - Each ring instance of the sweep holds one transistor finger drawn by
+       the package, an nfet_01v8 in a p-tap ring and a pfet_01v8 in an n-tap
+       ring, with its body on the ring. lvs then matches the device and its
+       body terminal on ``B``.
+     - lvs of the four ``ring_*_fet_*`` instances in ``signoff run
+       signoff/primitives.toml``. The ring with nothing inside is covered
+       by ``tests/test_ring_extraction.py`` (one net ``B``, no device).

@@ -201,10 +201,17 @@ The build refuses a width or length below the PDK's minimum, a finger count outs
 The reference resistor is ``actres_w1_l8_f1``, the synapse's, extracted with
 wiring resistance and driven in antiphase by ``benches/primitives/actres.sp``
 (A and B at 1.2 V plus and minus v, gates at 0 V, n-well at 1.2 V). The
-formula row misses: the square law with upCox from gm^2/(2 Id) of one PMOS in
-saturation at the same source-gate voltage overestimates Req, because the
-PMOS runs in moderate inversion at 0.23 V of overdrive. It stays open in
-``signoff/pending``.
+formula takes upCox and Vth from one finger of the resistor's own geometry in
+triode at its own source-gate voltage, with 10 mV from drain to source. The
+slope of the drain current over a 5 mV gate step gives upCox, and the tangent's
+intercept gives Vth (linear extrapolation). This is the method of the sizing
+script (the user guide's chapter DVCC). Both are read in the region where the
+resistor works, so the formula agrees with the measured Req to within the
+terms it leaves out: the body effect of the antiphase drive, the mobility
+change over the drive and the extracted wiring. Note that upCox from
+gm^2/(2 Id) in saturation returns about upCox/Abulk, and a threshold read on
+another geometry differs by 40 mV to 120 mV, so that method missed the row by
+22.2%.
 
 .. list-table::
    :header-rows: 1
@@ -215,7 +222,7 @@ PMOS runs in moderate inversion at 0.23 V of overdrive. It stays open in
      - Where
    * - Req against the square-law formula
      - at most 10%
-     - 22.2% (missed)
+     - 0.79%
      - tt
    * - even-order residue at 0.2 V
      - at most 2%

@@ -29,6 +29,7 @@ line of `SIGNOFF OPEN` means that everything that failed is on the pending list.
 |---|---|
 | `make` | builds every primitive instance of `primitives/sweep.tcl` into `build/` as `.mag`, `.gds` and `.spice` |
 | `make pictures` | draws the pictures of the reference instances for the user guide |
+| `make sizes` | sizes the active resistor for `RESISTOR_REQ` (default 120e3 ohm) at tt and writes `cells/dvcc/resistor.tcl` (the user guide's chapter DVCC) |
 | `make check-layout` | checks the rings and dummies of every built instance (the user guide's chapter Layout check) |
 | `make test` | builds, runs the layout check, the study's smoke run and the tests (`pytest`), and runs `signoff run` on every configuration in `signoff/` |
 | `make study-tt` | runs the bias-scheme study at the typical point (`WORKERS` runs at once); `study-corners`, `study-options`, `study-mismatch`, `study-drift`, `study-dvcc` and `study-dcsplit` run its other sets (the user guide's chapter Bias-scheme study) |
@@ -69,6 +70,7 @@ that names it, and no file of that cell is written.
 | `lib/reuprim` | the Tcl package: rules, geometry, painting, netlist writer, generators |
 | `primitives` | the sweep of instances and the batch build |
 | `checks` | the layout check |
+| `cells` | the synapse's sizes and the DVCC's sizing script with the sizes it writes |
 | `benches/primitives` | ngspice testbenches of the primitives |
 | `measure` | Python measurement of ngspice raw files (`python3 -m measure`) |
 | `signoff` | sign-off configurations, the locked limits and the pending list |
