@@ -1,12 +1,5 @@
 #!/usr/bin/env tclsh
 # Bias-scheme study runs
-#
-# Usage: tclsh study/run.tcl ?-workers N? ?-set NAME? ?-out FOLDER?
-# Sets: smoke, tt, corners, options, mismatch, drift, dvcc, dcsplit.  Each run gets a
-# folder of its own under FOLDER (build/study/SET), a copy of study/loop.sp or
-# study/cin.sp with its cell, corner, temperature and parameters set, one
-# ngspice thread, and the Python measurement of its raw file beside the .meas
-# figures.
 
 set study [file dirname [file normalize [info script]]]
 set root [file dirname $study]
@@ -214,6 +207,9 @@ proc write_deck {folder settings} {
     set text [read $channel]
     close $channel
     set seed [dict get $settings seed]
+    if {![string is integer -strict $seed] || $seed < 0} {
+        error "seed \"$seed\" is not a whole number"
+    }
     foreach {key value} $settings {
         if {$key in {deck seed} || ($deck eq "cin" && $key in {freq inc static})} {
             continue
@@ -239,6 +235,14 @@ proc write_deck {folder settings} {
             error "cannot set $key in study/$deck.sp"
         }
     }
+    # Seed the sample below the title line. ngspice 45 draws a new sample on
+    # every run from set rndseed in .spiceinit, so the seed is never put there.
+    if {$seed > 0} {
+        set count [regsub {^([^\n]*\n)} $text "\\1.option seed=$seed\n" text]
+        if {$count != 1} {
+            error "cannot set seed in study/$deck.sp"
+        }
+    }
     set text [string map [list ".include synapse_study.sp" ".include [file join $study synapse_study.sp]" \
         ".include sequencer.sp" ".include [file join $study sequencer.sp]"] $text]
     set channel [open [file join $folder run.sp] w]
@@ -246,9 +250,6 @@ proc write_deck {folder settings} {
     close $channel
     set channel [open [file join $folder .spiceinit] w]
     puts $channel "set num_threads=1"
-    if {$seed > 0} {
-        puts $channel "set rndseed=$seed"
-    }
     close $channel
 }
 
@@ -696,22 +697,37 @@ proc table_dcsplit {} {
 # Run the set
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     set options [dict create -workers 2 -set tt -out ""]
+    set usage [join {"usage: tclsh study/run.tcl ?-workers N? ?-set NAME? ?-out FOLDER?"
+        "sets: smoke tt corners options mismatch drift dvcc dcsplit"} \n]
+
+    # Read the options, and print the usage on a bad one
+    if {[llength $argv] % 2 != 0} {
+        puts stderr "run: option [lindex $argv end] needs a value\n$usage"
+        exit 2
+    }
     foreach {key value} $argv {
         if {![dict exists $options $key]} {
-            puts stderr "run: unknown option $key"
+            puts stderr "run: unknown option $key\n$usage"
             exit 2
         }
         dict set options $key $value
     }
     set set [dict get $options -set]
     set workers [dict get $options -workers]
+    if {![string is integer -strict $workers] || $workers < 1} {
+        puts stderr "run: workers \"$workers\" is not a whole number above zero\n$usage"
+        exit 2
+    }
+    if {[catch {runs_of $set} pending]} {
+        puts stderr "run: $pending\n$usage"
+        exit 2
+    }
     set output [dict get $options -out]
     if {$output eq ""} {
         set output [file join $root build study $set]
     }
     set output [file normalize $output]
     file mkdir $output
-    set pending [runs_of $set]
     set total [expr {[llength $pending] / 2}]
     set running 0
     set finished 0

@@ -1,5 +1,6 @@
 """Checks of the bias-scheme study driver, and its smoke run."""
 
+import math
 import os
 import pathlib
 import re
@@ -95,3 +96,81 @@ def test_smoke_run_meas_and_python_agree(tmp_path):
     assert float(python["lobe_pos"]) == pytest.approx(float(meas["lobe_pos"]), rel=0.01)
     assert float(python["lobe_neg"]) == pytest.approx(float(meas["lobe_neg"]), rel=0.01)
     assert float(python["gmax_gmin"]) > 1.2
+
+
+def single_figure(text, figure):
+    matches = re.findall(rf"^{figure} = (.*)$", text, re.MULTILINE)
+    assert len(matches) == 1, f"{figure}: {len(matches)} lines"
+    number = float(matches[0])
+    assert math.isfinite(number), f"{figure}: {matches[0]}"
+    return number
+
+
+@pytest.mark.parametrize("text", [
+    "", "gmax_gmin = \n", "gmax_gmin = abc\n", "gmax_gmin = nan\n", "gmax_gmin = 1.37 1.38\n",
+    "gmax_gmin = 1.37\ngmax_gmin = 1.38\n", "gmax_gmin_late = 1.37\n"])
+def test_single_figure_refuses_missing_or_garbled_output(text):
+    with pytest.raises((AssertionError, ValueError)):
+        single_figure(text, "gmax_gmin")
+
+
+def test_single_figure_reads_one_line():
+    assert single_figure("measure_start = 3e-06\ngmax_gmin = 1.3695\n", "gmax_gmin") == 1.3695
+
+
+def seeded_run(folder, seed):
+    folder.mkdir()
+    completed = tcl(f"lassign [run antiphase {{tt 27 1.8}} seed {seed}] name settings\n"
+                    f"write_deck {{{folder}}} $settings\n"
+                    f"puts [exec {{*}}[run_command {{{folder}}} $settings]]")
+    assert completed.returncode == 0, completed.stderr
+    assert completed.stdout.strip().splitlines()[-1] == "0", completed.stdout
+    deck = (folder / "run.sp").read_text().splitlines()
+    assert deck[1] == f".option seed={seed}"
+    assert sum(line.startswith(".option seed") for line in deck) == 1
+    assert ".param MC_MM_SWITCH=1 MC_PR_SWITCH=0 corner_factor=1" in deck
+    assert "rndseed" not in (folder / ".spiceinit").read_text()
+    meas = single_figure((folder / "ngspice.log").read_text(), "gmax_gmin")
+    python = single_figure((folder / "python.txt").read_text(), "gmax_gmin")
+    print(f"seed {seed}: gmax_gmin .meas {meas}, Python {python}")
+    return meas, python
+
+
+def test_mismatch_seed_repeats_and_differs(tmp_path):
+    first = seeded_run(tmp_path / "first", 1)
+    again = seeded_run(tmp_path / "again", 1)
+    other = seeded_run(tmp_path / "other", 2)
+    assert again == first
+    for seed_one, seed_two in zip(first, other):
+        assert abs(seed_one - seed_two) > 1e-3
+
+
+def test_deck_without_seed_has_no_mismatch(tmp_path):
+    completed = tcl(f"lassign [run antiphase {{tt 27 1.8}}] name settings\n"
+                    f"write_deck {{{tmp_path}}} $settings")
+    assert completed.returncode == 0, completed.stderr
+    deck = (tmp_path / "run.sp").read_text()
+    assert ".option seed" not in deck
+    assert ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1" in deck
+    assert "rndseed" not in (tmp_path / ".spiceinit").read_text()
+
+
+@pytest.mark.parametrize("seed", ["abc", "-1", "1.5"])
+def test_write_deck_refuses_a_garbled_seed(tmp_path, seed):
+    completed = tcl(f"lassign [run antiphase {{tt 27 1.8}} seed {seed}] name settings\n"
+                    f"write_deck {{{tmp_path}}} $settings")
+    assert completed.returncode != 0
+    assert f'seed "{seed}" is not a whole number' in completed.stderr
+    assert not (tmp_path / "run.sp").exists()
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["-set"], "option -set needs a value"),
+    (["-bogus", "1"], "unknown option -bogus"),
+    (["-workers", "0"], 'workers "0" is not a whole number above zero'),
+])
+def test_bad_argument_prints_the_usage(arguments, message):
+    completed = subprocess.run(["tclsh", str(DRIVER), *arguments], capture_output=True, text=True, timeout=60)
+    assert completed.returncode != 0
+    assert message in completed.stderr
+    assert "usage: tclsh study/run.tcl" in completed.stderr

@@ -125,10 +125,12 @@ Running the study
 
 ``study/run.tcl`` runs a set of cases, one ngspice thread each, ``WORKERS`` at
 once, each in a folder of its own under ``build/study/SET``. It composes each
-corner from the PDK's library files, sets the mismatch seed in the run's
-``.spiceinit``, prints every run as it ends, runs the Python measurement beside
-each run, and fails when a ``.meas`` figure and its Python value differ by more
-than 1%. It writes all figures to ``figures.txt`` and the set's tables, which
+corner from the PDK's library files, writes the mismatch seed into the run's
+deck as ``.option seed``, prints every run as it ends, runs the Python
+measurement beside each run, and fails when a ``.meas`` figure and its Python
+value differ by more than 1%. Note that ngspice 45 does not repeat a sample
+seeded with ``set rndseed`` in ``.spiceinit``, so a seed must never be set
+there. It writes all figures to ``figures.txt`` and the set's tables, which
 are copied into ``doc/study/tables``.
 
 .. list-table::
