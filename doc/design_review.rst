@@ -158,6 +158,9 @@ block is built.
      - A locked 40-sample row at ``sf_cap_high``, -40 C, 1.62 V.
      - Row written in the locked limits
        (``gmax_gmin_1mhz_mismatch_slow``), not yet run. The synapse release.
+       ``make study-mismatch`` (Bias-scheme study, commit 149236f) reads
+       Gmax/Gmin at 1 MHz of at least 1.401 in the 40 samples at this point
+       with the antiphase drive, at schematic level.
    * - 13
      - A lobe measured as \|∫ i dv\| can reverse its sense and still pass, or
        divide by zero.

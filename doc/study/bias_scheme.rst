@@ -167,7 +167,9 @@ are copied into ``doc/study/tables``.
      - DC error into VC by source at tt and at 125 C, 1.98 V
 
 Every table below was made on commit b3df62a with ``make study-SET
-WORKERS=7`` for each set, at 0.2 V peak and VP = 0.
+WORKERS=7`` for each set, at 0.2 V peak and VP = 0, except the mismatch
+tables. Those were made again with ``make study-mismatch WORKERS=3`` on commit
+149236f, which moved the seed into the deck.
 
 The typical point
 -----------------
@@ -232,8 +234,11 @@ resistance moved:
 Mismatch
 --------
 
-Every sample, with the kit's mismatch models and seeds 1 to 40. Gmax/Gmin at
-1 MHz must be at least 1.2 and the pinch residual at most 3% in every sample.
+Every sample, with the kit's mismatch models and seeds 1 to 40, from
+``make study-mismatch WORKERS=3`` on commit 149236f. Each seed is written into
+the run's deck as ``.option seed``, so you get the same sample again when you
+run the set again. Gmax/Gmin at 1 MHz must be at least 1.2 and the pinch
+residual at most 3% in every sample.
 
 .. include:: tables/mismatch_antiphase_tt_27_1p8.rst
 
@@ -252,7 +257,9 @@ gate reset to VP through Cls, and the resistor's channel lies between X and XB.
 Over the 45 points it meets every binding row that this circuit can show:
 
 - Gmax/Gmin at 1 MHz is at least 1.264 (sf_cap_high, 125 C, 1.98 V) in both
-  modes, against at least 1.2, and at least 1.352 in all 160 mismatch runs.
+  modes, against at least 1.2. In all 160 mismatch runs it is at least 1.357
+  (tt) and 1.401 (sf_cap_high, -40 C, 1.62 V), with a pinch residual of at
+  most 0.029% (``make study-mismatch``, commit 149236f).
 - Gmax/Gmin at 20 MHz is at most 1.024 (sf_cap_high, -40 C, 1.62 V), against
   at most 1.05. The static ratio is at most 1.005, so the figure is memory and
   not artefact.
@@ -303,9 +310,12 @@ Two cases miss and are kept as listed cases:
 
 - The ``.meas`` central difference and the Python line fit, which the
   project's measurement table defines, differ by more than 1% in 28 of 2747
-  figures of the antiphase drive over the corners and in 23 of 640 mismatch
-  figures, by at most 1.77% (Gmax/Gmin at 1 MHz, sf_cap_high, -40 C, 1.62 V,
-  seed 23) and 1.60% (static ratio at 20 MHz, sf_cap_high, -40 C, 1.8 V). At
+  figures of the antiphase drive over the corners, by at most 1.60% (static
+  ratio at 20 MHz, sf_cap_high, -40 C, 1.8 V). In the mismatch set
+  (commit 149236f) they differ in 28 of 640 figures of the antiphase drive,
+  by at most 1.69% (Gmax/Gmin at 1 MHz, sf_cap_high, -40 C, 1.62 V, seed 24),
+  and in 34 of 640 of the bootstrapped drive (nine of them at tt), by at
+  most 2.34% (the same figure and point, seed 34). At
   -40 C and the slow PMOS the multiplier's i(v) is curved enough that the two
   estimators of one slope part. The study's driver fails these sets for that
   reason, and the synapse's benches will meet the same.

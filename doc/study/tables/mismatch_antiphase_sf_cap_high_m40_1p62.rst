@@ -9,207 +9,207 @@
      - pinch (%)
      - DC into node, inc (nA)
    * - 1
-     - 1.483
-     - 1.480
-     - 0.028
+     - 1.427
+     - 1.417
+     - 0.027
      - -0.23
    * - 2
-     - 1.462
-     - 1.446
-     - 0.028
-     - -0.30
-   * - 3
-     - 1.475
-     - 1.445
-     - 0.028
-     - -0.30
-   * - 4
-     - 1.464
-     - 1.418
+     - 1.482
+     - 1.469
      - 0.028
      - -0.23
+   * - 3
+     - 1.485
+     - 1.472
+     - 0.028
+     - -0.24
+   * - 4
+     - 1.468
+     - 1.455
+     - 0.028
+     - -0.25
    * - 5
-     - 1.469
-     - 1.448
+     - 1.460
+     - 1.449
      - 0.028
      - -0.31
    * - 6
-     - 1.442
-     - 1.456
-     - 0.028
-     - -0.24
-   * - 7
+     - 1.450
      - 1.439
-     - 1.444
+     - 0.027
+     - -0.25
+   * - 7
+     - 1.478
+     - 1.466
      - 0.028
-     - -0.24
+     - -0.31
    * - 8
-     - 1.421
-     - 1.451
+     - 1.480
+     - 1.468
+     - 0.028
+     - -0.27
+   * - 9
+     - 1.511
+     - 1.497
+     - 0.029
+     - -0.25
+   * - 10
+     - 1.449
+     - 1.437
+     - 0.027
+     - -0.26
+   * - 11
+     - 1.447
+     - 1.436
+     - 0.027
+     - -0.25
+   * - 12
+     - 1.474
+     - 1.462
      - 0.028
      - -0.25
-   * - 9
-     - 1.443
-     - 1.420
-     - 0.027
-     - -0.27
-   * - 10
-     - 1.462
-     - 1.455
-     - 0.028
-     - -0.29
-   * - 11
-     - 1.420
-     - 1.438
-     - 0.027
-     - -0.30
-   * - 12
-     - 1.463
-     - 1.440
-     - 0.028
-     - -0.28
    * - 13
-     - 1.436
-     - 1.455
-     - 0.028
-     - -0.30
-   * - 14
-     - 1.448
      - 1.475
+     - 1.462
      - 0.028
-     - -0.26
+     - -0.25
+   * - 14
+     - 1.501
+     - 1.488
+     - 0.029
+     - -0.31
    * - 15
-     - 1.491
-     - 1.461
-     - 0.028
-     - -0.35
-   * - 16
-     - 1.458
-     - 1.434
+     - 1.448
+     - 1.436
      - 0.027
-     - -0.29
-   * - 17
-     - 1.466
-     - 1.432
+     - -0.36
+   * - 16
+     - 1.461
+     - 1.449
      - 0.028
+     - -0.22
+   * - 17
+     - 1.453
+     - 1.442
+     - 0.027
      - -0.27
    * - 18
-     - 1.441
-     - 1.411
-     - 0.027
+     - 1.483
+     - 1.470
+     - 0.028
      - -0.27
    * - 19
-     - 1.487
-     - 1.460
-     - 0.028
-     - -0.28
+     - 1.518
+     - 1.504
+     - 0.029
+     - -0.27
    * - 20
-     - 1.488
-     - 1.444
-     - 0.028
-     - -0.25
+     - 1.447
+     - 1.435
+     - 0.027
+     - -0.29
    * - 21
-     - 1.439
-     - 1.464
+     - 1.480
+     - 1.468
      - 0.028
-     - -0.30
+     - -0.26
    * - 22
-     - 1.462
-     - 1.453
+     - 1.455
+     - 1.443
      - 0.028
      - -0.28
    * - 23
-     - 1.486
-     - 1.471
-     - 0.028
-     - -0.28
-   * - 24
-     - 1.450
-     - 1.442
-     - 0.027
-     - -0.31
-   * - 25
-     - 1.474
-     - 1.466
-     - 0.028
-     - -0.28
-   * - 26
-     - 1.467
-     - 1.437
-     - 0.028
-     - -0.27
-   * - 27
-     - 1.437
-     - 1.443
-     - 0.028
-     - -0.25
-   * - 28
-     - 1.455
-     - 1.441
-     - 0.028
-     - -0.23
-   * - 29
-     - 1.469
-     - 1.400
-     - 0.028
-     - -0.31
-   * - 30
-     - 1.469
-     - 1.467
-     - 0.028
-     - -0.24
-   * - 31
-     - 1.459
-     - 1.436
-     - 0.028
-     - -0.26
-   * - 32
-     - 1.425
-     - 1.441
-     - 0.028
-     - -0.28
-   * - 33
-     - 1.433
-     - 1.474
-     - 0.028
-     - -0.31
-   * - 34
-     - 1.463
-     - 1.426
-     - 0.028
-     - -0.24
-   * - 35
-     - 1.465
+     - 1.457
      - 1.445
      - 0.028
+     - -0.23
+   * - 24
+     - 1.465
+     - 1.453
+     - 0.028
+     - -0.31
+   * - 25
+     - 1.472
+     - 1.460
+     - 0.028
+     - -0.27
+   * - 26
+     - 1.475
+     - 1.462
+     - 0.028
      - -0.30
-   * - 36
+   * - 27
+     - 1.491
+     - 1.478
+     - 0.028
+     - -0.27
+   * - 28
+     - 1.465
+     - 1.453
+     - 0.028
+     - -0.30
+   * - 29
+     - 1.465
+     - 1.453
+     - 0.028
+     - -0.26
+   * - 30
+     - 1.447
      - 1.435
-     - 1.444
+     - 0.027
+     - -0.26
+   * - 31
+     - 1.475
+     - 1.463
      - 0.028
      - -0.29
+   * - 32
+     - 1.463
+     - 1.450
+     - 0.028
+     - -0.30
+   * - 33
+     - 1.411
+     - 1.401
+     - 0.026
+     - -0.26
+   * - 34
+     - 1.457
+     - 1.445
+     - 0.028
+     - -0.29
+   * - 35
+     - 1.493
+     - 1.480
+     - 0.028
+     - -0.29
+   * - 36
+     - 1.470
+     - 1.458
+     - 0.028
+     - -0.22
    * - 37
      - 1.456
-     - 1.471
+     - 1.444
      - 0.028
-     - -0.26
+     - -0.28
    * - 38
-     - 1.470
-     - 1.404
+     - 1.462
+     - 1.450
      - 0.028
-     - -0.33
+     - -0.27
    * - 39
-     - 1.477
-     - 1.429
-     - 0.028
-     - -0.26
+     - 1.456
+     - 1.444
+     - 0.027
+     - -0.27
    * - 40
-     - 1.472
-     - 1.461
+     - 1.465
+     - 1.452
      - 0.028
-     - -0.25
+     - -0.32
    * - least / greatest
-     - 1.400
+     - 1.401
      - 
-     - 0.028
+     - 0.029
      - 

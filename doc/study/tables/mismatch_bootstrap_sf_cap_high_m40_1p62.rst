@@ -9,207 +9,207 @@
      - pinch (%)
      - DC into node, inc (nA)
    * - 1
-     - 1.478
-     - 1.419
-     - 0.077
-     - -7.82
-   * - 2
-     - 1.538
-     - 1.417
-     - 0.079
-     - -3.78
-   * - 3
-     - 1.489
-     - 1.444
-     - 0.078
-     - -3.79
-   * - 4
      - 1.469
-     - 1.430
-     - 0.077
-     - -7.51
-   * - 5
-     - 1.519
-     - 1.429
+     - 1.407
+     - 0.076
+     - -4.77
+   * - 2
+     - 1.540
+     - 1.469
+     - 0.080
+     - -7.36
+   * - 3
+     - 1.537
+     - 1.457
+     - 0.080
+     - -2.94
+   * - 4
+     - 1.514
+     - 1.445
      - 0.079
-     - -2.68
+     - -6.31
+   * - 5
+     - 1.485
+     - 1.414
+     - 0.078
+     - -2.77
    * - 6
-     - 1.484
+     - 1.480
      - 1.412
      - 0.077
-     - -4.25
+     - -3.00
    * - 7
-     - 1.475
-     - 1.421
-     - 0.077
-     - -6.84
+     - 1.514
+     - 1.444
+     - 0.079
+     - -5.81
    * - 8
-     - 1.492
+     - 1.535
+     - 1.457
+     - 0.079
+     - -3.47
+   * - 9
+     - 1.578
+     - 1.491
+     - 0.082
+     - -3.76
+   * - 10
+     - 1.502
+     - 1.434
+     - 0.077
+     - -5.32
+   * - 11
+     - 1.481
+     - 1.420
+     - 0.077
+     - -7.36
+   * - 12
+     - 1.513
+     - 1.442
+     - 0.079
+     - -5.47
+   * - 13
+     - 1.512
+     - 1.448
+     - 0.080
+     - -8.87
+   * - 14
+     - 1.553
+     - 1.478
+     - 0.081
+     - -6.94
+   * - 15
+     - 1.483
+     - 1.415
+     - 0.078
+     - -3.83
+   * - 16
+     - 1.528
      - 1.449
      - 0.080
-     - -6.21
-   * - 9
-     - 1.515
-     - 1.433
-     - 0.079
-     - -5.37
-   * - 10
-     - 1.538
-     - 1.415
-     - 0.080
-     - -2.05
-   * - 11
-     - 1.484
-     - 1.435
-     - 0.077
-     - -6.94
-   * - 12
-     - 1.510
-     - 1.440
-     - 0.078
-     - -4.32
-   * - 13
-     - 1.522
-     - 1.484
-     - 0.082
-     - -6.51
-   * - 14
-     - 1.530
-     - 1.439
-     - 0.079
-     - -5.70
-   * - 15
-     - 1.487
-     - 1.432
-     - 0.077
-     - -6.40
-   * - 16
-     - 1.483
-     - 1.447
-     - 0.078
-     - -4.03
+     - -2.32
    * - 17
-     - 1.522
-     - 1.419
-     - 0.078
-     - -2.67
-   * - 18
-     - 1.480
+     - 1.498
      - 1.430
-     - 0.078
-     - 0.44
+     - 0.077
+     - -4.94
+   * - 18
+     - 1.536
+     - 1.469
+     - 0.080
+     - -9.45
    * - 19
-     - 1.507
-     - 1.433
-     - 0.078
-     - -5.43
+     - 1.573
+     - 1.493
+     - 0.082
+     - -6.40
    * - 20
-     - 1.480
-     - 1.422
+     - 1.477
+     - 1.417
      - 0.077
-     - -4.37
+     - -7.51
    * - 21
-     - 1.487
-     - 1.404
-     - 0.076
-     - -1.28
+     - 1.536
+     - 1.455
+     - 0.080
+     - -2.29
    * - 22
-     - 1.517
-     - 1.444
-     - 0.080
-     - -2.62
+     - 1.505
+     - 1.434
+     - 0.078
+     - -4.29
    * - 23
-     - 1.475
-     - 1.442
-     - 0.078
-     - -3.94
-   * - 24
-     - 1.543
-     - 1.420
-     - 0.080
-     - -4.21
-   * - 25
-     - 1.508
-     - 1.440
-     - 0.078
-     - -0.62
-   * - 26
-     - 1.460
-     - 1.412
-     - 0.077
-     - -4.86
-   * - 27
-     - 1.516
-     - 1.433
-     - 0.078
-     - -2.76
-   * - 28
-     - 1.509
-     - 1.423
-     - 0.079
-     - -1.41
-   * - 29
-     - 1.475
-     - 1.479
-     - 0.081
-     - -6.01
-   * - 30
-     - 1.501
-     - 1.420
-     - 0.078
-     - -8.76
-   * - 31
-     - 1.490
-     - 1.394
-     - 0.078
-     - -8.95
-   * - 32
-     - 1.512
-     - 1.452
-     - 0.079
-     - -2.07
-   * - 33
-     - 1.518
+     - 1.517
      - 1.443
      - 0.079
-     - -6.44
-   * - 34
-     - 1.486
-     - 1.412
-     - 0.076
-     - -2.59
-   * - 35
-     - 1.513
-     - 1.424
-     - 0.077
-     - -4.83
-   * - 36
+     - -4.49
+   * - 24
+     - 1.505
+     - 1.438
+     - 0.079
+     - -7.01
+   * - 25
+     - 1.521
+     - 1.448
+     - 0.080
+     - -5.15
+   * - 26
+     - 1.530
+     - 1.459
+     - 0.079
+     - -6.47
+   * - 27
+     - 1.556
+     - 1.474
+     - 0.080
+     - -4.05
+   * - 28
+     - 1.498
+     - 1.430
+     - 0.078
+     - -5.00
+   * - 29
+     - 1.524
+     - 1.447
+     - 0.079
+     - -2.74
+   * - 30
      - 1.489
      - 1.422
      - 0.077
-     - -3.28
-   * - 37
-     - 1.482
-     - 1.400
-     - 0.076
-     - -5.41
-   * - 38
-     - 1.494
-     - 1.444
-     - 0.079
-     - -6.00
-   * - 39
-     - 1.469
-     - 1.430
-     - 0.078
-     - -4.02
-   * - 40
-     - 1.491
+     - -4.82
+   * - 31
+     - 1.507
      - 1.438
+     - 0.079
+     - -5.69
+   * - 32
+     - 1.514
+     - 1.451
+     - 0.079
+     - -9.29
+   * - 33
+     - 1.473
+     - 1.403
+     - 0.075
+     - -0.13
+   * - 34
+     - 1.494
+     - 1.424
      - 0.078
-     - -7.87
+     - -3.72
+   * - 35
+     - 1.536
+     - 1.459
+     - 0.080
+     - -4.06
+   * - 36
+     - 1.515
+     - 1.442
+     - 0.079
+     - -4.38
+   * - 37
+     - 1.509
+     - 1.434
+     - 0.078
+     - -2.23
+   * - 38
+     - 1.516
+     - 1.446
+     - 0.079
+     - -6.11
+   * - 39
+     - 1.485
+     - 1.425
+     - 0.077
+     - -8.01
+   * - 40
+     - 1.495
+     - 1.433
+     - 0.079
+     - -8.82
    * - least / greatest
-     - 1.394
+     - 1.403
      - 
      - 0.082
      - 
