@@ -1,8 +1,4 @@
-# Layout check for rings and dummies
-#
-# Run in Magic with the sky130A technology.  The cells are the instances of
-# REUPRIM_SWEEP (primitives/sweep.tcl) in REUPRIM_BUILD/mag (build/mag), or
-# the names in LAYOUT_CELLS when that is set.
+# Layout check of rings and dummies
 
 namespace eval layoutcheck {
 
@@ -289,7 +285,9 @@ proc layoutcheck::check_cell {cell folder scratch} {
     return $faults
 }
 
-# Main
+# Main, in Magic with the sky130A technology, which extracts the cells.  The
+# cells are the instances of REUPRIM_SWEEP (primitives/sweep.tcl) in
+# REUPRIM_BUILD/mag (build/mag), or the names in LAYOUT_CELLS when that is set.
 if {[info exists ::env(LAYOUT_CHECK_LIBRARY)]} {
     return
 }

@@ -48,8 +48,9 @@ proc reuprim::actres_layout {parameters} {
     }
     lappend fingers {W XDUM2}
     lappend regions [lindex $regions end]
-    return [row_layout p [dict get $parameters w] [dict get $parameters l] \
-        $fingers $regions $devices {A B} {G1 G2} {A B G1 G2 W} [dict get $parameters ring]]
+    return [row_layout [dict create type p w [dict get $parameters w] l [dict get $parameters l] \
+        fingers $fingers regions $regions devices $devices \
+        sd_tracks {A B} gate_tracks {G1 G2} ports {A B G1 G2 W} ring [dict get $parameters ring]]]
 }
 
 proc reuprim::actres_draw {parameters} {

@@ -1,26 +1,6 @@
 # MiM capacitor array
 
-namespace eval reuprim {
-    # Array spacing in um: between columns, and the routing channel between rows
-    variable mim {
-        column_gap   1.2
-        channel      2.4
-        contact_in   0.2
-        pad_out      0.01
-        stub         0.6
-        track_space  0.4
-        via          0.4
-        strap_space  1.4
-        plate_out    0.5
-        join         0.6
-        min_unit     2.0
-    }
-}
-
-proc reuprim::mim {name} {
-    variable mim
-    return [dict get $mim $name]
-}
+namespace eval reuprim {}
 
 proc reuprim::mimarray_defaults {} {
     return {unit 5 ratio {2 1}}
@@ -37,7 +17,7 @@ proc reuprim::mimarray_dialog {parameters} {
 
 proc reuprim::mimarray_check {parameters} {
     check_keys mimarray $parameters {unit ratio}
-    check_length mimarray $parameters unit [mim min_unit] 0.01
+    check_length mimarray $parameters unit [rule mim_min_unit] 0.01
     check_pair mimarray $parameters ratio 32 ", one for each capacitor"
     return $parameters
 }
@@ -94,31 +74,31 @@ proc reuprim::mimarray_layout {parameters} {
     set grid [mimarray_pattern [dict get $parameters ratio]]
     set rows [expr {[llength $grid] + 2}]
     set columns [expr {[llength [lindex $grid 0]] + 2}]
-    set pitch_x [expr {$unit + [mim column_gap]}]
-    set pitch_y [expr {$unit + [mim channel]}]
-    set width [expr {$columns * $pitch_x - [mim column_gap]}]
-    set height [expr {$rows * $pitch_y - [mim channel]}]
-    set half_stub [expr {[mim stub] / 2.0}]
-    set track [mim stub]
+    set pitch_x [expr {$unit + [rule mim_column_gap]}]
+    set pitch_y [expr {$unit + [rule mim_channel]}]
+    set width [expr {$columns * $pitch_x - [rule mim_column_gap]}]
+    set height [expr {$rows * $pitch_y - [rule mim_channel]}]
+    set half_stub [expr {[rule mim_stub] / 2.0}]
+    set track [rule mim_stub]
 
     # Shared bottom plate: a band under each row, joined at both ends.  The
     # channels between rows stay clear of it, so that the top-plate tracks add
     # no capacitance to the bottom plate.
-    set out [mim plate_out]
+    set out [rule mim_plate_out]
     set shapes {}
     for {set row 0} {$row < $rows} {incr row} {
         set y [expr {$row * $pitch_y}]
-        lappend shapes [rect m3 [expr {-$out - [mim join]}] [expr {$y - $out}] \
-            [expr {$width + $out + [mim join]}] [expr {$y + $unit + $out}]]
+        lappend shapes [rect m3 [expr {-$out - [rule mim_join]}] [expr {$y - $out}] \
+            [expr {$width + $out + [rule mim_join]}] [expr {$y + $unit + $out}]]
     }
-    foreach x [list [expr {-$out - [mim join]}] [expr {$width + $out}]] {
-        lappend shapes [rect m3 $x [expr {-$out}] [expr {$x + [mim join]}] [expr {$height + $out}]]
+    foreach x [list [expr {-$out - [rule mim_join]}] [expr {$width + $out}]] {
+        lappend shapes [rect m3 $x [expr {-$out}] [expr {$x + [rule mim_join]}] [expr {$height + $out}]]
     }
     set devices {}
     set serial {C1 0 C2 0 DUM 0}
     set tracks {C1 {} C2 {}}
     set first_active [expr {$pitch_x - $half_stub}]
-    set last_active [expr {($columns - 1) * $pitch_x - [mim column_gap] + $half_stub}]
+    set last_active [expr {($columns - 1) * $pitch_x - [rule mim_column_gap] + $half_stub}]
 
     for {set row 0} {$row < $rows} {incr row} {
         for {set column 0} {$column < $columns} {incr column} {
@@ -127,9 +107,9 @@ proc reuprim::mimarray_layout {parameters} {
             set centre_x [expr {$x + $unit / 2.0}]
             set centre_y [expr {$y + $unit / 2.0}]
             lappend shapes [rect mimcap $x $y [expr {$x + $unit}] [expr {$y + $unit}]]
-            lappend shapes [rect mimcc [expr {$x + [mim contact_in]}] [expr {$y + [mim contact_in]}] \
-                [expr {$x + $unit - [mim contact_in]}] [expr {$y + $unit - [mim contact_in]}]]
-            set pad [expr {[mim contact_in] - [mim pad_out]}]
+            lappend shapes [rect mimcc [expr {$x + [rule mim_contact_in]}] [expr {$y + [rule mim_contact_in]}] \
+                [expr {$x + $unit - [rule mim_contact_in]}] [expr {$y + $unit - [rule mim_contact_in]}]]
+            set pad [expr {[rule mim_contact_in] - [rule mim_pad_out]}]
             lappend shapes [rect m4 [expr {$x + $pad}] [expr {$y + $pad}] \
                 [expr {$x + $unit - $pad}] [expr {$y + $unit - $pad}]]
             set dummy [expr {$row == 0 || $column == 0 || $row == $rows - 1 || $column == $columns - 1}]
@@ -138,11 +118,11 @@ proc reuprim::mimarray_layout {parameters} {
                 # Tie the dummy's top plate to the bottom plate beside it
                 dict incr serial DUM
                 lappend devices [list XDUM[dict get $serial DUM] BOT BOT]
-                set via_x [expr {$x + $unit + [mim track_space]}]
+                set via_x [expr {$x + $unit + [rule mim_track_space]}]
                 lappend shapes [rect m4 [expr {$x + $unit - $pad}] [expr {$centre_y - $half_stub}] \
-                    [expr {$via_x + [mim via] + 0.05}] [expr {$centre_y + $half_stub}]]
-                lappend shapes [rect via3 $via_x [expr {$centre_y - [mim via] / 2.0}] \
-                    [expr {$via_x + [mim via]}] [expr {$centre_y + [mim via] / 2.0}]]
+                    [expr {$via_x + [rule mim_via] + 0.05}] [expr {$centre_y + $half_stub}]]
+                lappend shapes [rect via3 $via_x [expr {$centre_y - [rule mim_via] / 2.0}] \
+                    [expr {$via_x + [rule mim_via]}] [expr {$centre_y + [rule mim_via] / 2.0}]]
                 continue
             }
 
@@ -151,11 +131,11 @@ proc reuprim::mimarray_layout {parameters} {
             dict incr serial $capacitor
             lappend devices [list X$capacitor\_[dict get $serial $capacitor] $capacitor BOT]
             if {$capacitor eq "C1"} {
-                set track_bottom [expr {$y + $unit + [mim track_space]}]
+                set track_bottom [expr {$y + $unit + [rule mim_track_space]}]
                 lappend shapes [rect m4 [expr {$centre_x - $half_stub}] [expr {$y + $unit - $pad}] \
                     [expr {$centre_x + $half_stub}] [expr {$track_bottom + $track}]]
             } else {
-                set track_bottom [expr {$y - [mim track_space] - $track}]
+                set track_bottom [expr {$y - [rule mim_track_space] - $track}]
                 lappend shapes [rect m4 [expr {$centre_x - $half_stub}] $track_bottom \
                     [expr {$centre_x + $half_stub}] [expr {$y + $pad}]]
             }
@@ -167,8 +147,8 @@ proc reuprim::mimarray_layout {parameters} {
 
     # Tracks out to a strap each, C1 on the left and C2 on the right
     set labels {}
-    set strap_left [expr {-[mim plate_out] - [mim join] - [mim strap_space] - $track}]
-    set strap_right [expr {$width + [mim plate_out] + [mim join] + [mim strap_space]}]
+    set strap_left [expr {-[rule mim_plate_out] - [rule mim_join] - [rule mim_strap_space] - $track}]
+    set strap_right [expr {$width + [rule mim_plate_out] + [rule mim_join] + [rule mim_strap_space]}]
     foreach capacitor {C1 C2} {
         set bottoms [lsort -real [dict get $tracks $capacitor]]
         foreach bottom $bottoms {
@@ -185,8 +165,8 @@ proc reuprim::mimarray_layout {parameters} {
         lappend labels [list $capacitor m4 [snap $x] [snap $low] [snap [expr {$x + $track}]] \
             [snap [expr {$low + $track}]]]
     }
-    lappend labels [list BOT m3 [snap [expr {-[mim plate_out]}]] [snap [expr {-[mim plate_out]}]] \
-        [snap [expr {-[mim plate_out] + 0.3}]] [snap [expr {-[mim plate_out] + 0.3}]]]
+    lappend labels [list BOT m3 [snap [expr {-[rule mim_plate_out]}]] [snap [expr {-[rule mim_plate_out]}]] \
+        [snap [expr {-[rule mim_plate_out] + 0.3}]] [snap [expr {-[rule mim_plate_out] + 0.3}]]]
 
     set device_list {}
     foreach device $devices {

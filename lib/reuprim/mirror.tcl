@@ -101,8 +101,9 @@ proc reuprim::mirror_layout {parameters} {
         set gates {G}
         set ports {D1 D2 G S B}
     }
-    return [row_layout [dict get $parameters type] [dict get $parameters w] [dict get $parameters l] \
-        $fingers $regions $devices $tracks $gates $ports [dict get $parameters ring]]
+    return [row_layout [dict create type [dict get $parameters type] w [dict get $parameters w] \
+        l [dict get $parameters l] fingers $fingers regions $regions devices $devices \
+        sd_tracks $tracks gate_tracks $gates ports $ports ring [dict get $parameters ring]]]
 }
 
 proc reuprim::mirror_draw {parameters} {

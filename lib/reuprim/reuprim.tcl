@@ -4,7 +4,7 @@ namespace eval reuprim {
     variable home [file dirname [file normalize [info script]]]
 }
 
-foreach part {rules geometry checks netlist paint build row ring ccpair mirror actres tgate mimarray} {
+foreach part {rules geometry checks netlist paint instance row ring ccpair mirror actres tgate mimarray} {
     source [file join $reuprim::home $part.tcl]
 }
 

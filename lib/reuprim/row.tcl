@@ -1,25 +1,131 @@
-# One row of fingers with its tracks and ring
-#
-# The finger row that the mirror and the active resistor are drawn from.  The
-# gates have their tracks above the row and the sources and drains below it,
-# each region joining its own track.  A finger whose gate net is the ring's
-# net is a dummy: its gate is tied to the ring on li.
+# Finger row
 
 namespace eval reuprim {}
 
-# fingers: {gate device} for each finger, left to right
-# regions: the net of each diffusion region, one more than the fingers
-# devices: {device drain gate source} for each finger that is not a dummy
-# sd_tracks, gate_tracks: nets of the tracks, nearest the row first
-# ports: the labelled nets in port order, the ring's net last
-proc reuprim::row_layout {type width length fingers regions devices sd_tracks gate_tracks ports ring_width} {
-    set layers [device_layers $type]
-    set model [dict get $layers model]
-    set ring_net [lindex $ports end]
+# Fingers of one row, with their stubs and contacts out to their tracks
+#
+# row holds:
+#   type, w, l      device type, finger width and length (um)
+#   fingers         the gate net of each finger, left to right
+#   regions         the net of each diffusion region, one more than the fingers
+#   tie             the net of the dummies' gates (the ring's)
+#   edge, sense     the diffusion edge that the fingers stand on, and 1 when the
+#                   row stands above it or -1 when it hangs below it
+#   gate_bottom     bottom of the m2 track of each gate net
+#   sd_bottom       bottom of the m2 track of each region net
+#
+# A gate track lies on the far side of the row, where the stub reaches its
+# far edge; a source and drain track lies on the near side.  Returns the
+# shapes and the pad {x y side} of each dummy, side -1 in the left half.
+proc reuprim::finger_row {row} {
+    set length [dict get $row l]
+    set fingers [dict get $row fingers]
+    set regions [dict get $row regions]
+    set edge [dict get $row edge]
+    set sense [dict get $row sense]
+    set gate_bottom [dict get $row gate_bottom]
+    set sd_bottom [dict get $row sd_bottom]
+    set layers [device_layers [dict get $row type]]
     set count [llength $fingers]
     if {[llength $regions] != $count + 1} {
         error "row of $count fingers needs [expr {$count + 1}] regions, not [llength $regions]"
     }
+
+    set metrics [finger_metrics [dict get $row w] $length]
+    dict with metrics {}
+    set row_right [expr {$count * $pitch}]
+
+    # Map a height above the diffusion edge to the layout
+    set to_y [list apply {{edge sense local} {expr {$edge + $sense * $local}}} $edge $sense]
+
+    # Diffusion
+    set shapes [list [rect [dict get $layers diff] [expr {-$sd}] [{*}$to_y 0] $row_right [{*}$to_y [dict get $row w]]]]
+    set pads {}
+
+    # Fingers, each gate out to its track
+    for {set finger 0} {$finger < $count} {incr finger} {
+        set gate [lindex $fingers $finger]
+        set left [expr {$finger * $pitch}]
+        set centre [expr {$left + $length / 2.0}]
+        set pad_y [{*}$to_y $contact_y]
+        lappend shapes [rect poly $left [{*}$to_y [expr {-[rule poly_endcap]}]] \
+            [expr {$left + $length}] [{*}$to_y [expr {$contact_y + $pad_half}]]]
+        lappend shapes {*}[poly_contact $centre $pad_y $pad]
+
+        # A gate on the tie net makes a dummy, whatever the caller meant
+        if {$gate eq [dict get $row tie]} {
+            lappend pads [list $centre $pad_y [expr {$finger < $count / 2 ? -1 : 1}]]
+            continue
+        }
+        if {![dict exists $gate_bottom $gate]} {
+            error "finger $finger: gate net $gate has no track"
+        }
+        set bottom [dict get $gate_bottom $gate]
+        set far [expr {$sense > 0 ? $bottom + $track : $bottom}]
+        lappend shapes [centred mcon $centre $pad_y [rule mcon] [rule mcon]]
+        lappend shapes [rect m1 [expr {$centre - $half_via}] \
+            [{*}$to_y [expr {$contact_y - $half_cont - [rule m1_mcon_end]}]] [expr {$centre + $half_via}] $far]
+        lappend shapes [via1 $centre [expr {$bottom + $track / 2.0}]]
+    }
+
+    # Source and drain regions out to their tracks
+    for {set region 0} {$region <= $count} {incr region} {
+        set net [lindex $regions $region]
+        set centre [expr {$region * $pitch - $sd / 2.0}]
+        lappend shapes {*}[diff_contact [dict get $layers diffcont] $centre \
+            [{*}$to_y [rule diff_cont_surround]] [{*}$to_y [expr {[dict get $row w] - [rule diff_cont_surround]}]]]
+        if {![dict exists $sd_bottom $net]} {
+            error "region $region: net $net has no track"
+        }
+        set bottom [dict get $sd_bottom $net]
+        set near [expr {$sense > 0 ? $bottom : $bottom + $track}]
+        lappend shapes [rect m1 [expr {$centre - $half_via}] $near \
+            [expr {$centre + $half_via}] [{*}$to_y [dict get $row w]]]
+        lappend shapes [via1 $centre [expr {$bottom + $track / 2.0}]]
+    }
+    return [dict create shapes $shapes pads $pads]
+}
+
+# Tap ring around shapes, with each dummy pad tied to it on li
+#
+# Returns the shapes with the ties and the ring, the ring's label on net,
+# and the ring's outer box.
+proc reuprim::row_ring {type ring_width net shapes pads} {
+    set half_cont [expr {[rule contact] / 2.0}]
+    set inner [grow [bbox $shapes] [rule ring_clearance]]
+    lassign $inner ring_x1 ring_y1 ring_x2 ring_y2
+    foreach entry $pads {
+        lassign $entry centre y side
+        set end [expr {$side < 0 ? $ring_x1 - $ring_width / 2.0 : $ring_x2 + $ring_width / 2.0}]
+        lappend shapes [rect li $centre [expr {$y - $half_cont}] $end [expr {$y + $half_cont}]]
+    }
+    lappend shapes {*}[ring_shapes [dict get {n p p n} $type] $ring_width $inner]
+    return [dict create shapes $shapes label [ring_label $net $ring_width $inner] \
+        box [grow $inner $ring_width]]
+}
+
+# One row with its tracks, labels and ring, from a dictionary:
+#   type, w, l      device type, finger width and length (um)
+#   fingers         {gate device} for each finger, left to right; a finger
+#                   whose gate is the ring's net is a dummy named device
+#   regions         the net of each diffusion region, one more than the fingers
+#   devices         {device drain gate source} for each finger that is not a dummy
+#   sd_tracks       nets of the source and drain tracks below the row, nearest first
+#   gate_tracks     nets of the gate tracks above the row, nearest first
+#   ports           the labelled nets in port order, the ring's net last
+#   ring            width of the guard ring (um)
+proc reuprim::row_layout {spec} {
+    set type [dict get $spec type]
+    set width [dict get $spec w]
+    set length [dict get $spec l]
+    set fingers [dict get $spec fingers]
+    set regions [dict get $spec regions]
+    set sd_tracks [dict get $spec sd_tracks]
+    set gate_tracks [dict get $spec gate_tracks]
+    set ports [dict get $spec ports]
+    set model [dict get [device_layers $type] model]
+    set ring_net [lindex $ports end]
+    set count [llength $fingers]
 
     set metrics [finger_metrics $width $length]
     dict with metrics {}
@@ -41,52 +147,23 @@ proc reuprim::row_layout {type width length fingers regions devices sd_tracks ga
         incr position
     }
 
-    # Diffusion
-    set shapes [list [rect [dict get $layers diff] [expr {-$sd}] $edge $row_right [expr {$edge + $width}]]]
-    set dummy_pads {}
-    set device_list {}
+    set row [finger_row [dict create type $type w $width l $length \
+        fingers [lmap finger $fingers {lindex $finger 0}] regions $regions tie $ring_net \
+        edge $edge sense 1 gate_bottom $gate_bottom sd_bottom $sd_bottom]]
+    set shapes [dict get $row shapes]
 
-    # Fingers
+    # Devices: the dummies, then the others
+    set device_list {}
     for {set finger 0} {$finger < $count} {incr finger} {
         lassign [lindex $fingers $finger] gate name
-        set left [expr {$finger * $pitch}]
-        set centre [expr {$left + $length / 2.0}]
-        set pad_y [expr {$edge + $contact_y}]
-        lappend shapes [rect poly $left [expr {$edge - [rule poly_endcap]}] \
-            [expr {$left + $length}] [expr {$pad_y + $pad_half}]]
-        lappend shapes {*}[poly_contact $centre $pad_y $pad]
         if {$gate eq $ring_net} {
             set net [lindex $regions $finger]
             lappend device_list [list $name $net $gate $net $ring_net $model $width $length]
-            lappend dummy_pads [list $centre $pad_y [expr {$finger < $count / 2 ? -1 : 1}]]
-            continue
         }
-        if {![dict exists $gate_bottom $gate]} {
-            error "finger $finger: gate net $gate has no track"
-        }
-        set bottom [dict get $gate_bottom $gate]
-        lappend shapes [centred mcon $centre $pad_y [rule mcon] [rule mcon]]
-        lappend shapes [rect m1 [expr {$centre - $half_via}] [expr {$pad_y - $half_cont - [rule m1_mcon_end]}] \
-            [expr {$centre + $half_via}] [expr {$bottom + $track}]]
-        lappend shapes [via1 $centre [expr {$bottom + $track / 2.0}]]
     }
-    foreach device $devices {
+    foreach device [dict get $spec devices] {
         lassign $device name drain gate source
         lappend device_list [list $name $drain $gate $source $ring_net $model $width $length]
-    }
-
-    # Regions down to their tracks
-    for {set region 0} {$region <= $count} {incr region} {
-        set net [lindex $regions $region]
-        set centre [expr {$region * $pitch - $sd / 2.0}]
-        lappend shapes {*}[diff_contact [dict get $layers diffcont] $centre \
-            [expr {$edge + [rule diff_cont_surround]}] [expr {$edge + $width - [rule diff_cont_surround]}]]
-        if {![dict exists $sd_bottom $net]} {
-            error "region $region: net $net has no track"
-        }
-        set bottom [dict get $sd_bottom $net]
-        lappend shapes [rect m1 [expr {$centre - $half_via}] $bottom [expr {$centre + $half_via}] [expr {$edge + $width}]]
-        lappend shapes [via1 $centre [expr {$bottom + $track / 2.0}]]
     }
 
     # Tracks and their labels
@@ -102,17 +179,8 @@ proc reuprim::row_layout {type width length fingers regions devices sd_tracks ga
         }
     }
 
-    # Ring, and the dummy gates tied to it
-    set inner [grow [bbox $shapes] [rule ring_clearance]]
-    lassign $inner ring_x1 ring_y1 ring_x2 ring_y2
-    foreach entry $dummy_pads {
-        lassign $entry centre y side
-        set end [expr {$side < 0 ? $ring_x1 - $ring_width / 2.0 : $ring_x2 + $ring_width / 2.0}]
-        lappend shapes [rect li $centre [expr {$y - $half_cont}] $end [expr {$y + $half_cont}]]
-    }
-    lappend shapes {*}[ring_shapes [dict get {n p p n} $type] $ring_width $inner]
-    lappend labels [ring_label $ring_net $ring_width $inner]
-
-    return [dict create shapes $shapes labels $labels ports $ports devices $device_list \
-        box [grow $inner $ring_width] pitch $pitch]
+    set ring [row_ring $type [dict get $spec ring] $ring_net $shapes [dict get $row pads]]
+    lappend labels [dict get $ring label]
+    return [dict create shapes [dict get $ring shapes] labels $labels ports $ports devices $device_list \
+        box [dict get $ring box] pitch $pitch]
 }

@@ -1,4 +1,4 @@
-# Batch build of named instances
+# Name, check and build of one instance
 
 namespace eval reuprim {}
 
