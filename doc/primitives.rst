@@ -119,6 +119,9 @@ Ratioed mirror (``mirror``)
    * - ``cascode``
      - cascode devices above the mirror devices
      - 0 or 1
+   * - ``rows``
+     - rows that the units fold into (default 1)
+     - a whole number that divides the units into rows of equal length
    * - ``ring``
      - width of the guard ring, um
      - at least 0.41, in steps of 0.01
@@ -134,16 +137,41 @@ mirror, so both branches see the same drain wiring. The ports are
 ``D1 D2 G S B`` (input drain, output drain, gate, source, ring), with ``GC`` after
 ``G`` for the cascode gate.
 
-The build refuses a ratio that is not two integers from 1 to 16, a unit below the PDK's minimum, a size off the 0.01 um step, an unknown ``type`` or a ``cascode`` other than 0 or 1.
+With ``rows`` above 1 the order of units is cut into that many rows of equal
+length, bottom row first, so that a long mirror comes nearer square. Because
+the order reads the same from either end, the rows stacked with their left
+ends aligned make a grid that is point-symmetric about its centre, and both
+branches (and both branches' cascode devices) keep one centroid in x and in y.
+Each row has a dummy at each end, with its gate on ``B``, and source, drain and
+gate tracks of its own; an m1 strap beyond the row ends joins the tracks of
+each net, the nets taking the left and the right side in turn. One ring
+encloses all rows, and each port is labelled once, on the bottom row's track.
+The units come in the same order as in one row, so the reference netlist has
+the same devices and two more dummies for each further row. The instance name
+ends in ``_rows`` and the count, for example ``mirror_n_w1_l8_r1x1_c_rows4``.
+
+The build refuses a ratio that is not two integers from 1 to 16, a unit below the PDK's minimum, a size off the 0.01 um step, an unknown ``type``, a ``cascode`` other than 0 or 1, or a ``rows`` that is not a whole number of at least 1 or does not divide the units into rows of equal length (a ratio of 1 to 2 has the three units O I O, which stay in one row or fold into three).
 
 .. image:: pictures/mirror_n_w1_l8_r1x1_c.png
    :width: 80%
 
-The reference mirrors are ``mirror_n_w1_l8_r1x1`` and its cascode
-``mirror_n_w1_l8_r1x1_c``, measured by ``benches/primitives/mirror.sp`` at
-5 uA, with the output held at the input's drain voltage for the ratio and at
-0.9 V for the output resistance. The cascode gate comes from a diode of a fifth
-of the branch's W/L at the same current.
+The same cascode mirror folded into four rows, ``mirror_n_w1_l8_r1x1_c_rows4``
+(one unit in each row, input, output, output, input from the bottom):
+
+.. image:: pictures/mirror_n_w1_l8_r1x1_c_rows4.png
+   :width: 60%
+
+The reference mirrors are ``mirror_n_w1_l8_r1x1``, its cascode
+``mirror_n_w1_l8_r1x1_c`` and the cascode folded into four rows,
+``mirror_n_w1_l8_r1x1_c_rows4``, all extracted with wiring resistance and
+measured by ``benches/primitives/mirror.sp`` at 5 uA, with the output held at
+the input's drain voltage for the ratio and at 0.9 V for the output
+resistance. The cascode gate comes from a diode of a fifth of the branch's W/L
+at the same current. The ratio error is the worst of the three mirrors; it was
+measured with the folded mirror in the deck, on the commit that added
+``rows``, and the folded mirror is the worst of the three (0.054%, against
+0.039% for the simple mirror and 0.025% for the cascode in one row, read from
+a copy of the deck that prints each). The other rows are those of 1b5a8c4.
 
 .. list-table::
    :header-rows: 1
@@ -152,9 +180,9 @@ of the branch's W/L at the same current.
      - Limit
      - Worst
      - Where
-   * - ratio error, simple and cascode, extracted
+   * - ratio error, simple, cascode and folded cascode, extracted
      - at most 1%
-     - 0.039%
+     - 0.054%
      - ff_cap_low, -40 C, 1.62 V
    * - ratio sigma, 40 mismatch samples
      - at most 1%
@@ -183,6 +211,9 @@ Matched two-PMOS active resistor (``actres``)
    * - ``nf``
      - fingers of each PMOS
      - 1 to 16
+   * - ``rows``
+     - rows that the fingers fold into (default 1)
+     - 1; above 1 only with an even ``nf``, dividing the 2 ``nf`` fingers into rows of equal length
    * - ``ring``
      - width of the n-tap ring, um
      - at least 0.41, in steps of 0.01
@@ -193,7 +224,23 @@ Both pfet_01v8 share both terminals ``A`` and ``B``, with their gates ``G1`` and
 ``W``, so that you can tie it to XREF or drive it. The synapse drives the
 resistor in antiphase (A and B at XREF plus and minus v, both gates on VP).
 
-The build refuses a width or length below the PDK's minimum, a finger count outside 1 to 16 or a ring below 0.41 um.
+With ``rows`` above 1 the fingers are cut into rows of equal length in the
+same way as the mirror's units, each row with a dummy at each end (gate on
+``W``), tracks of its own, m1 straps at the row ends and one ring around all
+rows. The order G1 G2 G2 G1 reads the same from either end only for an even
+``nf``, so only then do both PMOS keep one centroid in x and in y; for an odd
+``nf`` (one row only) they are one finger pitch apart, as before. Rows of an odd
+count of fingers start on ``A`` and ``B`` in turn, which keeps the terminals
+point-symmetric too. The instance name ends in ``_rows`` and the count, for
+example ``actres_w1_l16_f4_rows4``.
+
+In its n-well the resistor's middle rows must stay within 15 um of the n-tap
+ring (the latch-up rule LU.3 of Magic's full rules). A fold whose outline is
+over about 30 um on both sides breaks it: ``actres_w1_l16_f4`` in eight rows
+(54 by 35 um) does, in four rows (71 by 18 um) it passes. The build does not
+check this, so keep such folds out of the sweep or run drc on them.
+
+The build refuses a width or length below the PDK's minimum, a finger count outside 1 to 16, a ring below 0.41 um, or a ``rows`` that is not a whole number of at least 1, comes with an odd ``nf`` or does not divide the fingers into rows of equal length (``nf 1`` in two rows puts G1 in one row and G2 in the other).
 
 .. image:: pictures/actres_w1_l8_f1.png
    :width: 80%
@@ -375,10 +422,39 @@ the sweep: Magic extracts one net ``B`` and no device.
 The sweep
 ---------
 
-``primitives/sweep.tcl`` lists the 44 instances that ``make`` builds and
-``signoff/primitives.toml`` signs off: 15 pairs, 9 mirrors, 5 resistors, 5
+``primitives/sweep.tcl`` lists the 48 instances that ``make`` builds and
+``signoff/primitives.toml`` signs off: 15 pairs, 11 mirrors, 7 resistors, 5
 transmission gates, 6 MiM arrays and 4 rings, the reference instances among
-them. Each instance is held to the PDK's KLayout deck and Magic's full rules,
+them. Four of them are folded, each into the rows that bring its outline
+nearest square among those that keep the centroid and pass drc:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - Outline, um
+     - Aspect ratio
+     - In one row
+   * - ``mirror_n_w1_l8_r1x1_c_rows4``
+     - 57.5 x 25.1
+     - 2.3
+     - 151.7 x 7.6, 19.9
+   * - ``mirror_p_w1_l4_r1x4_rows5``
+     - 22.6 x 22.5
+     - 1.0
+     - 54.0 x 5.9, 9.1
+   * - ``actres_w1_l16_f4_rows4``
+     - 70.6 x 18.4
+     - 3.8
+     - 165.4 x 5.9, 27.8
+   * - ``actres_w2_l8_f2_rows4``
+     - 30.3 x 22.4
+     - 1.4
+     - 52.2 x 6.9, 7.5
+
+The outlines are the outer edges of the rings. Four rows is the most that the
+cascode mirror's four units allow, and eight rows of ``actres_w1_l16_f4``
+break the latch-up rule (see the resistor). Each instance is held to the PDK's KLayout deck and Magic's full rules,
 netgen lvs and extraction, and to the layout check (the user guide's chapter
 Layout check).
 

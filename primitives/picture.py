@@ -8,6 +8,7 @@ import pya
 REFERENCES = [
     "ccpair_n_w3_l1_f4_r2",
     "mirror_n_w1_l8_r1x1_c",
+    "mirror_n_w1_l8_r1x1_c_rows4",
     "actres_w1_l8_f1",
     "tgate_n2_p4_l0p15_f22x22",
     "mimarray_u5_r2x1",

@@ -28,11 +28,15 @@ set instances {
     mirror_p_w1_l4_r1x4       mirror {type p w 1 l 4 ratio {1 4} cascode 0 ring 0.5}
     mirror_n_w0p42_l0p15_r1x1 mirror {type n w 0.42 l 0.15 ratio {1 1} cascode 0 ring 0.5}
     mirror_n_w4_l2_r3x2_c     mirror {type n w 4 l 2 ratio {3 2} cascode 1 ring 0.5}
+    mirror_n_w1_l8_r1x1_c_rows4 mirror {type n w 1 l 8 ratio {1 1} cascode 1 rows 4 ring 0.5}
+    mirror_p_w1_l4_r1x4_rows5 mirror {type p w 1 l 4 ratio {1 4} cascode 0 rows 5 ring 0.5}
     actres_w1_l8_f1           actres {w 1 l 8 nf 1 ring 0.5}
     actres_w1_l4_f2           actres {w 1 l 4 nf 2 ring 0.5}
     actres_w2_l8_f2           actres {w 2 l 8 nf 2 ring 0.5}
     actres_w0p42_l0p15_f1     actres {w 0.42 l 0.15 nf 1 ring 0.5}
     actres_w1_l16_f4          actres {w 1 l 16 nf 4 ring 0.5}
+    actres_w1_l16_f4_rows4    actres {w 1 l 16 nf 4 rows 4 ring 0.5}
+    actres_w2_l8_f2_rows4     actres {w 2 l 8 nf 2 rows 4 ring 0.5}
     tgate_n2_p4_l0p15_f22x22  tgate  {wn 2 wp 4 l 0.15 nfn 22 nfp 22 ring 0.5}
     tgate_n1_p2_l0p15_f1x1    tgate  {wn 1 wp 2 l 0.15 nfn 1 nfp 1 ring 0.5}
     tgate_n0p42_p0p84_l0p5_f2x2 tgate {wn 0.42 wp 0.84 l 0.5 nfn 2 nfp 2 ring 0.5}

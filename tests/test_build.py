@@ -26,6 +26,8 @@ BAD = [
     ("sweep_mirror_unknown_type.tcl", "mirror_x_w1_l8_r1x1", "parameter type must be one of n, p"),
     ("sweep_actres_short.tcl", "actres_w1_l0p1_f1", "parameter l = 0.1 um is below the minimum of 0.15 um"),
     ("sweep_actres_no_fingers.tcl", "actres_w1_l8_f0", "parameter nf must be a number of fingers from 1 to 16"),
+    ("sweep_mirror_bad_rows.tcl", "mirror_n_w1_l8_r1x2_rows2", "parameter rows = 2 does not divide the 3 units"),
+    ("sweep_actres_bad_rows.tcl", "actres_w1_l8_f1_rows2", "parameter rows = 2 cannot keep the common centroid"),
     ("sweep_tgate_narrow.tcl", "tgate_n0p3_p2_l0p15_f1x1", "parameter wn = 0.3 um is below the minimum of 0.42 um"),
     ("sweep_tgate_no_fingers.tcl", "tgate_n1_p2_l0p15_f1x0", "parameter nfp must be a number of fingers from 1 to 32"),
     ("sweep_mim_small.tcl", "mimarray_u1_r2x1", "parameter unit = 1 um is below the minimum of 2.0 um"),

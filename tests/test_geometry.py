@@ -207,3 +207,132 @@ def test_isolated_gate_has_its_body_as_a_port(tcl):
     assert "dnwell" in result["layers"].split()
     assert result["XN1"].split()[3] == "BN"
     assert result["name"] == "tgate_n0p42_p0p84_l4_f1x1_iso"
+
+
+def centroid_table(text):
+    """Centroids as {letter: (x, y)} from reuprim::centroids."""
+    words = text.replace("{", " ").replace("}", " ").split()
+    return {words[i]: (float(words[i + 1]), float(words[i + 2])) for i in range(0, len(words), 3)}
+
+
+@pytest.mark.parametrize("ratio, cascode, rows", [
+    ("1 1", 0, 2), ("1 1", 0, 4), ("1 1", 1, 4), ("1 2", 0, 3), ("1 4", 0, 5),
+    ("2 4", 0, 2), ("2 4", 1, 3), ("2 2", 1, 2), ("3 2", 1, 5), ("3 5", 0, 4),
+])
+def test_folded_mirror_keeps_both_centroids(tcl, ratio, cascode, rows):
+    result = values(tcl(f"""
+        set parameters {{type n w 1 l 1 ratio {{{ratio}}} cascode {cascode} rows {rows} ring 0.5}}
+        reuprim::mirror_check $parameters
+        set grid [reuprim::mirror_grid $parameters]
+        puts "rows=[llength $grid]"
+        puts "lengths=[lsort -unique [lmap row $grid {{llength $row}}]]"
+        puts "centroids=[reuprim::centroids $grid]"
+    """))
+    assert int(result["rows"]) == rows
+    assert len(result["lengths"].split()) == 1
+    centroids = centroid_table(result["centroids"])
+    assert centroids["I"] == centroids["O"]
+    assert centroids["I"][1] == (rows - 1) / 2
+    if cascode:
+        assert centroids["IC"] == centroids["OC"] == centroids["I"]
+
+
+@pytest.mark.parametrize("fingers, rows", [(2, 2), (2, 4), (4, 2), (4, 4), (4, 8), (6, 3), (6, 4), (8, 2)])
+def test_folded_resistor_keeps_both_centroids(tcl, fingers, rows):
+    result = values(tcl(f"""
+        set parameters {{w 1 l 8 nf {fingers} rows {rows} ring 0.5}}
+        reuprim::actres_check $parameters
+        set grid [reuprim::actres_grid $parameters]
+        puts "rows=[llength $grid]"
+        puts "centroids=[reuprim::centroids $grid]"
+    """))
+    assert int(result["rows"]) == rows
+    centroids = centroid_table(result["centroids"])
+    assert centroids["G1"] == centroids["G2"]
+    assert centroids["G1"][1] == (rows - 1) / 2
+
+
+@pytest.mark.parametrize("generator, parameters, message", [
+    ("actres", "w 1 l 8 nf 1 rows 2 ring 0.5",
+     'actres: parameter rows = 2 cannot keep the common centroid: the order "G1 G2" does not read the same'),
+    ("actres", "w 1 l 8 nf 3 rows 3 ring 0.5", "actres: parameter rows = 3 cannot keep the common centroid"),
+    ("actres", "w 1 l 8 nf 4 rows 3 ring 0.5", "actres: parameter rows = 3 does not divide the 8 units"),
+    ("mirror", "type n w 1 l 8 ratio {1 2} cascode 0 rows 2 ring 0.5",
+     'mirror: parameter rows = 2 does not divide the 3 units of the order "O I O"'),
+    ("mirror", "type n w 1 l 8 ratio {1 1} cascode 1 rows 8 ring 0.5", "mirror: parameter rows = 8 does not divide"),
+    ("mirror", "type n w 1 l 8 ratio {1 1} cascode 0 rows 0 ring 0.5", "mirror: parameter rows must be a whole number"),
+    ("mirror", "type n w 1 l 8 ratio {1 1} cascode 0 rows two ring 0.5", "mirror: parameter rows must be a whole number"),
+])
+def test_rows_that_lose_the_centroid_are_refused(tcl, generator, parameters, message):
+    result = tcl(f"reuprim::{generator}_check {{{parameters}}}")
+    assert result.code != 0
+    assert message in result.err
+
+
+def test_an_order_that_reads_differently_from_each_end_does_not_fold(tcl):
+    result = values(tcl("""
+        puts "one=[reuprim::fold_rows {A B} 1]"
+        puts "two=[reuprim::fold_rows {A B B A} 2]"
+        catch {reuprim::fold_rows {A B A B} 2} message
+        puts "refused=$message"
+    """))
+    assert result["one"] == "{A B}"
+    assert result["two"] == "{A B} {B A}"
+    assert "does not read the same from either end" in result["refused"]
+
+
+@pytest.mark.parametrize("generator, parameters", [
+    ("mirror", "type n w 1 l 8 ratio {1 2} cascode 1 ring 0.5"),
+    ("actres", "w 1 l 8 nf 2 ring 0.5"),
+])
+def test_one_row_draws_what_no_rows_draws(tcl, generator, parameters):
+    result = values(tcl(f"""
+        set plain [reuprim::{generator}_layout {{{parameters}}}]
+        set one [reuprim::{generator}_layout {{{parameters} rows 1}}]
+        foreach key {{shapes labels devices box}} {{
+            puts "$key=[expr {{[dict get $plain $key] eq [dict get $one $key]}}]"
+        }}
+    """))
+    assert result == {"shapes": "1", "labels": "1", "devices": "1", "box": "1"}
+
+
+@pytest.mark.parametrize("generator, parameters, rows, ports", [
+    ("mirror", "type n w 1 l 8 ratio {1 1} cascode 1 ring 0.5", 4, "D1 D2 G GC S B"),
+    ("mirror", "type p w 1 l 4 ratio {1 4} cascode 0 ring 0.5", 5, "D1 D2 G S B"),
+    ("actres", "w 2 l 8 nf 2 ring 0.5", 4, "A B G1 G2 W"),
+])
+def test_folded_rows_have_the_same_devices_and_a_label_for_each_port(tcl, generator, parameters, rows, ports):
+    result = values(tcl(f"""
+        set plain [reuprim::{generator}_layout {{{parameters}}}]
+        set folded [reuprim::{generator}_layout {{{parameters} rows {rows}}}]
+        foreach {{name layout}} [list plain $plain folded $folded] {{
+            set active [lsort [lsearch -all -inline -not -glob [dict get $layout devices] XDUM*]]
+            puts "$name.active=[llength $active] [join [lmap device $active {{join $device ,}}] |]"
+            puts "$name.dummies=[lsort -unique [lmap device [lsearch -all -inline -glob [dict get $layout devices] XDUM*] {{lrange $device 1 4}}]]"
+            puts "$name.count=[llength [lsearch -all -glob [dict get $layout devices] XDUM*]]"
+            puts "$name.labels=[lmap label [dict get $layout labels] {{lindex $label 0}}]"
+            puts "$name.edges=[llength [dict get $layout edges]]"
+        }}
+    """))
+    if generator == "mirror":
+        # The unit order and the device names do not depend on the rows
+        assert result["folded.active"] == result["plain.active"]
+        assert result["folded.dummies"] == "{S B S B}"
+    else:
+        assert result["folded.active"].split()[0] == result["plain.active"].split()[0]
+    assert int(result["folded.count"]) == 2 * rows
+    assert int(result["folded.edges"]) == rows
+    assert sorted(result["folded.labels"].split()) == sorted(ports.split())
+
+
+def test_instance_names_of_folded_rows(tcl):
+    result = values(tcl("""
+        puts "mirror=[reuprim::instance_name mirror {type n w 1 l 8 ratio {1 1} cascode 1 rows 4 ring 0.5}]"
+        puts "ring=[reuprim::instance_name mirror {type p w 1 l 4 ratio {1 4} cascode 0 rows 5 ring 1}]"
+        puts "one=[reuprim::instance_name mirror {type n w 1 l 8 ratio {1 1} cascode 1 rows 1 ring 0.5}]"
+        puts "resistor=[reuprim::instance_name actres {w 1 l 16 nf 4 rows 4 ring 0.5}]"
+    """))
+    assert result["mirror"] == "mirror_n_w1_l8_r1x1_c_rows4"
+    assert result["ring"] == "mirror_p_w1_l4_r1x4_rows5_g1"
+    assert result["one"] == "mirror_n_w1_l8_r1x1_c"
+    assert result["resistor"] == "actres_w1_l16_f4_rows4"

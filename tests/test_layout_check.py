@@ -129,3 +129,19 @@ def test_transmission_gate_and_mim_faults_fail(layout_case, case, cell, message)
     code, lines = layout_case(case, [cell])
     assert code == 1
     assert any(line.startswith(f"layout: {cell}: FAIL: {message}") for line in lines), lines
+
+
+def test_folded_rows_pass(layout_case):
+    code, lines = layout_case("layout_folded.tcl", ["mirror_n_folded", "actres_folded"])
+    assert code == 0, lines
+    assert "layout: mirror_n_folded: pass" in lines
+    assert "layout: actres_folded: pass" in lines
+
+
+def test_folded_row_without_its_end_dummy_fails(layout_case):
+    cell = "mirror_n_folded_no_dummy"
+    code, lines = layout_case("layout_mirror_folded_no_dummy.tcl", [cell])
+    assert code == 1
+    faults = [line for line in lines if line.startswith(f"layout: {cell}: FAIL:")]
+    assert len(faults) == 1, lines
+    assert "missing dummy at the right end of the row at y" in faults[0]

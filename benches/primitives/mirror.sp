@@ -17,6 +17,11 @@ eoutc d2c 0 d1c 0 1
 xbias gc gc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=10
 ibias vdd gc {iref}
 
+* the cascode reference mirror folded into four rows, the same way
+xfolded d1f d2f d1f gc 0 0 mirror_n_w1_l8_r1x1_c_rows4
+iinf vdd d1f {iref}
+eoutf d2f 0 d1f 0 1
+
 * cascode reference mirror with its output on a source, for its output resistance
 xrout d1r d2r d1r gc 0 0 mirror_n_w1_l8_r1x1_c
 iinr vdd d1r {iref}
@@ -35,7 +40,8 @@ op
 let reference = v(current)
 let error_simple = 100 * (-i(eouts) / reference - 1)
 let error_cascode = 100 * (-i(eoutc) / reference - 1)
-let ratio_error = max(abs(error_simple), abs(error_cascode))
+let error_folded = 100 * (-i(eoutf) / reference - 1)
+let ratio_error = max(max(abs(error_simple), abs(error_cascode)), abs(error_folded))
 set ratio_error_pct = "$&ratio_error"
 set ratio_dev_pct = "$&error_simple"
 

@@ -77,27 +77,6 @@ proc reuprim::row_nets {letters} {
     return $nets
 }
 
-# Gate-area centroid of each side, in finger pitches and rows
-proc reuprim::centroids {pattern} {
-    set sums {A {0 0 0} B {0 0 0}}
-    set y 0
-    foreach row $pattern {
-        set x 0
-        foreach letter $row {
-            lassign [dict get $sums $letter] sx sy count
-            dict set sums $letter [list [expr {$sx + $x}] [expr {$sy + $y}] [incr count]]
-            incr x
-        }
-        incr y
-    }
-    set result {}
-    foreach letter {A B} {
-        lassign [dict get $sums $letter] sx sy count
-        lappend result $letter [list [expr {double($sx) / $count}] [expr {double($sy) / $count}]]
-    }
-    return $result
-}
-
 # Shapes, labels, ports and devices of a common-centroid pair
 #
 # Each row has its gate tracks on the far side and its source and drain

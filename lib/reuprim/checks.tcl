@@ -55,3 +55,15 @@ proc reuprim::convert_lengths {parameters keys} {
     }
     return $parameters
 }
+
+# A number of rows that folds a generator's order of units and keeps the
+# centroids (fold_rows)
+proc reuprim::check_rows {generator parameters order} {
+    set rows [dict get $parameters rows]
+    if {![string is integer -strict $rows] || $rows < 1} {
+        error "$generator: parameter rows must be a whole number of rows of at least 1, not \"$rows\""
+    }
+    if {[catch {fold_rows $order $rows} message]} {
+        error "$generator: parameter rows = $rows $message"
+    }
+}

@@ -6,6 +6,14 @@ proc reuprim::name_number {value} {
     return [string map {. p - m} [format %g $value]]
 }
 
+# Rows of a folded mirror or resistor, named only when there are more than one
+proc reuprim::rows_suffix {parameters} {
+    if {[dict exists $parameters rows] && [dict get $parameters rows] > 1} {
+        return _rows[dict get $parameters rows]
+    }
+    return ""
+}
+
 # Instance name made from the parameters that set the layout
 proc reuprim::instance_name {generator parameters} {
     switch -- $generator {
@@ -25,6 +33,7 @@ proc reuprim::instance_name {generator parameters} {
             if {[dict get $parameters cascode]} {
                 append name _c
             }
+            append name [rows_suffix $parameters]
             if {[dict get $parameters ring] != 0.5} {
                 append name _g[name_number [dict get $parameters ring]]
             }
@@ -33,6 +42,7 @@ proc reuprim::instance_name {generator parameters} {
         actres {
             set name [format "actres_w%s_l%s_f%s" [name_number [dict get $parameters w]] \
                 [name_number [dict get $parameters l]] [dict get $parameters nf]]
+            append name [rows_suffix $parameters]
             if {[dict get $parameters ring] != 0.5} {
                 append name _g[name_number [dict get $parameters ring]]
             }

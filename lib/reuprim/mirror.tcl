@@ -3,7 +3,7 @@
 namespace eval reuprim {}
 
 proc reuprim::mirror_defaults {} {
-    return {type n w 1 l 8 ratio {1 1} cascode 0 ring 0.5}
+    return {type n w 1 l 8 ratio {1 1} cascode 0 rows 1 ring 0.5}
 }
 
 proc reuprim::mirror_convert {parameters} {
@@ -16,6 +16,7 @@ proc reuprim::mirror_dialog {parameters} {
     magic::add_entry l "Length (um)" $parameters
     magic::add_entry ratio "Ratio, input and output units" $parameters
     magic::add_selectlist cascode "Cascode (0 simple, 1 cascode)" {0 1} $parameters
+    magic::add_entry rows "Rows that the units fold into" $parameters
     magic::add_entry ring "Guard ring width (um)" $parameters
 }
 
@@ -26,6 +27,9 @@ proc reuprim::mirror_check {parameters} {
     check_length mirror $parameters l [rule gate_min_length] 0.01
     check_choice mirror $parameters cascode {0 1}
     check_pair mirror $parameters ratio 16
+    if {[dict exists $parameters rows]} {
+        check_rows mirror $parameters [mirror_pattern [dict get $parameters ratio]]
+    }
     check_length mirror $parameters ring [rule ring_min_width] 0.01
     return $parameters
 }
@@ -63,35 +67,66 @@ proc reuprim::mirror_pattern {ratio} {
     return [concat $half $middle [lreverse $half]]
 }
 
-proc reuprim::mirror_layout {parameters} {
-    set cascode [dict get $parameters cascode]
-    set fingers [list {B XDUM1}]
-    set regions {S S}
-    set devices {}
-    set serial {I 0 O 0}
-    foreach unit [mirror_pattern [dict get $parameters ratio]] {
-        set branch [dict get {I 1 O 2} $unit]
-        set drain D$branch
-        set middle M$branch
-        foreach side {1 2} {
-            dict incr serial $unit
-            set index [dict get $serial $unit]
-            if {$cascode} {
-                lappend devices [list XM$unit$index $middle G S] [list XC$unit$index $drain GC $middle]
+# Units of each row, bottom first: the order cut into rows (fold_rows)
+proc reuprim::mirror_rows {parameters} {
+    set rows [expr {[dict exists $parameters rows] ? [dict get $parameters rows] : 1}]
+    return [fold_rows [mirror_pattern [dict get $parameters ratio]] $rows]
+}
+
+# Device of each active finger, row by row: I and O the mirror devices of
+# the input and the output branch, IC and OC their cascode devices
+proc reuprim::mirror_grid {parameters} {
+    set grid {}
+    foreach units [mirror_rows $parameters] {
+        set row {}
+        foreach unit $units {
+            if {[dict get $parameters cascode]} {
+                lappend row $unit ${unit}C ${unit}C $unit
             } else {
-                lappend devices [list X$unit$index $drain G S]
+                lappend row $unit $unit
             }
         }
-        if {$cascode} {
-            lappend fingers {G {}} {GC {}} {GC {}} {G {}}
-            lappend regions $middle $drain $middle S
-        } else {
-            lappend fingers {G {}} {G {}}
-            lappend regions $drain S
-        }
+        lappend grid $row
     }
-    lappend fingers {B XDUM2}
-    lappend regions S
+    return $grid
+}
+
+proc reuprim::mirror_layout {parameters} {
+    set cascode [dict get $parameters cascode]
+    set fingers {}
+    set regions {}
+    set devices {}
+    set serial {I 0 O 0}
+    set dummy 0
+    foreach units [mirror_rows $parameters] {
+        set row_fingers [list [list B XDUM[incr dummy]]]
+        set row_regions {S S}
+        foreach unit $units {
+            set branch [dict get {I 1 O 2} $unit]
+            set drain D$branch
+            set middle M$branch
+            foreach side {1 2} {
+                dict incr serial $unit
+                set index [dict get $serial $unit]
+                if {$cascode} {
+                    lappend devices [list XM$unit$index $middle G S] [list XC$unit$index $drain GC $middle]
+                } else {
+                    lappend devices [list X$unit$index $drain G S]
+                }
+            }
+            if {$cascode} {
+                lappend row_fingers {G {}} {GC {}} {GC {}} {G {}}
+                lappend row_regions $middle $drain $middle S
+            } else {
+                lappend row_fingers {G {}} {G {}}
+                lappend row_regions $drain S
+            }
+        }
+        lappend row_fingers [list B XDUM[incr dummy]]
+        lappend row_regions S
+        lappend fingers $row_fingers
+        lappend regions $row_regions
+    }
     if {$cascode} {
         set tracks {S M1 M2 D1 D2}
         set gates {G GC}
@@ -101,9 +136,11 @@ proc reuprim::mirror_layout {parameters} {
         set gates {G}
         set ports {D1 D2 G S B}
     }
-    return [row_layout [dict create type [dict get $parameters type] w [dict get $parameters w] \
+    set layout [row_layout [dict create type [dict get $parameters type] w [dict get $parameters w] \
         l [dict get $parameters l] fingers $fingers regions $regions devices $devices \
         sd_tracks $tracks gate_tracks $gates ports $ports ring [dict get $parameters ring]]]
+    dict set layout pattern [mirror_grid $parameters]
+    return $layout
 }
 
 proc reuprim::mirror_draw {parameters} {

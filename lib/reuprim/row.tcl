@@ -104,61 +104,138 @@ proc reuprim::row_ring {type ring_width net shapes pads} {
         box [grow $inner $ring_width]]
 }
 
-# One row with its tracks, labels and ring, from a dictionary:
+# Cut an order of units into rows of equal length, the bottom row first
+#
+# An order that reads the same from either end, cut in reading order into
+# rows of one length and stacked with their left ends aligned, makes a grid
+# that is point-symmetric about its centre: the unit in row r, column c is the
+# unit in row R-1-r, column C-1-c.  Every kind of unit then has its centroid
+# at the centre, in x and in y.  Other orders and unequal cuts are refused,
+# with a reason that reads on from "parameter rows = R".
+proc reuprim::fold_rows {order rows} {
+    set count [llength $order]
+    if {$rows > 1 && $order ne [lreverse $order]} {
+        error "cannot keep the common centroid: the order \"$order\" does not read the same from either end"
+    }
+    if {$count % $rows != 0} {
+        error "does not divide the $count units of the order \"$order\" into rows of equal length"
+    }
+    set length [expr {$count / $rows}]
+    set result {}
+    for {set row 0} {$row < $rows} {incr row} {
+        lappend result [lrange $order [expr {$row * $length}] [expr {($row + 1) * $length - 1}]]
+    }
+    return $result
+}
+
+# Gate-area centroid of each letter, in finger pitches and rows
+#
+# pattern holds the rows, bottom first, each a letter for each finger.
+proc reuprim::centroids {pattern} {
+    set sums {}
+    set y 0
+    foreach row $pattern {
+        set x 0
+        foreach letter $row {
+            if {![dict exists $sums $letter]} {
+                dict set sums $letter {0 0 0}
+            }
+            lassign [dict get $sums $letter] sx sy count
+            dict set sums $letter [list [expr {$sx + $x}] [expr {$sy + $y}] [incr count]]
+            incr x
+        }
+        incr y
+    }
+    set result {}
+    foreach letter [lsort [dict keys $sums]] {
+        lassign [dict get $sums $letter] sx sy count
+        lappend result $letter [list [expr {double($sx) / $count}] [expr {double($sy) / $count}]]
+    }
+    return $result
+}
+
+# Rows of fingers with their tracks, labels and ring, from a dictionary:
 #   type, w, l      device type, finger width and length (um)
-#   fingers         {gate device} for each finger, left to right; a finger
-#                   whose gate is the ring's net is a dummy named device
-#   regions         the net of each diffusion region, one more than the fingers
+#   fingers         for each row, bottom first, {gate device} for each finger,
+#                   left to right; a finger whose gate is the ring's net is a
+#                   dummy named device
+#   regions         for each row, the net of each diffusion region, one more
+#                   than the fingers
 #   devices         {device drain gate source} for each finger that is not a dummy
-#   sd_tracks       nets of the source and drain tracks below the row, nearest first
-#   gate_tracks     nets of the gate tracks above the row, nearest first
+#   sd_tracks       nets of the source and drain tracks below each row, nearest first
+#   gate_tracks     nets of the gate tracks above each row, nearest first
 #   ports           the labelled nets in port order, the ring's net last
 #   ring            width of the guard ring (um)
+#
+# Every row has tracks of its own, and the rows stack at one pitch with their
+# left ends aligned.  With more than one row, an m1 strap beyond the row ends
+# joins the tracks of each net, the nets taking the left and the right side in
+# turn, nearest first.  Only the bottom row's tracks are labelled.
 proc reuprim::row_layout {spec} {
     set type [dict get $spec type]
     set width [dict get $spec w]
     set length [dict get $spec l]
-    set fingers [dict get $spec fingers]
-    set regions [dict get $spec regions]
     set sd_tracks [dict get $spec sd_tracks]
     set gate_tracks [dict get $spec gate_tracks]
     set ports [dict get $spec ports]
     set model [dict get [device_layers $type] model]
     set ring_net [lindex $ports end]
-    set count [llength $fingers]
+    set rows [llength [dict get $spec fingers]]
+    set count [llength [lindex [dict get $spec fingers] 0]]
+    foreach fingers [dict get $spec fingers] {
+        if {[llength $fingers] != $count} {
+            error "rows of [llength $fingers] and $count fingers: every row needs the same count"
+        }
+    }
 
     set metrics [finger_metrics $width $length]
     dict with metrics {}
     set row_right [expr {$count * $pitch}]
 
-    # Tracks below the row, the nearest at the top
+    # Tracks below the row, the nearest at the top, and the row's pitch
     set group_top [expr {([llength $sd_tracks] - 1) * $track_pitch + $track}]
     set edge [expr {$group_top + [rule sd_track_space]}]
-    set sd_bottom {}
-    set position [llength $sd_tracks]
-    foreach net $sd_tracks {
-        incr position -1
-        dict set sd_bottom $net [expr {$position * $track_pitch}]
-    }
-    set gate_bottom {}
-    set position 0
-    foreach net $gate_tracks {
-        dict set gate_bottom $net [expr {$edge + $contact_y + [rule via_track_space] + $position * $track_pitch}]
-        incr position
-    }
+    set gate_top [expr {$edge + $contact_y + [rule via_track_space] + ([llength $gate_tracks] - 1) * $track_pitch + $track}]
+    set row_pitch [expr {$gate_top + [rule m2_spacing]}]
 
-    set row [finger_row [dict create type $type w $width l $length \
-        fingers [lmap finger $fingers {lindex $finger 0}] regions $regions tie $ring_net \
-        edge $edge sense 1 gate_bottom $gate_bottom sd_bottom $sd_bottom]]
-    set shapes [dict get $row shapes]
-
-    # Devices: the dummies, then the others
+    set shapes {}
+    set pads {}
+    set spans {}
+    set edges {}
     set device_list {}
-    for {set finger 0} {$finger < $count} {incr finger} {
-        lassign [lindex $fingers $finger] gate name
-        if {$gate eq $ring_net} {
-            set net [lindex $regions $finger]
-            lappend device_list [list $name $net $gate $net $ring_net $model $width $length]
+    for {set row 0} {$row < $rows} {incr row} {
+        set fingers [lindex [dict get $spec fingers] $row]
+        set regions [lindex [dict get $spec regions] $row]
+        set base [expr {$row * $row_pitch}]
+        set sd_bottom {}
+        set position [llength $sd_tracks]
+        foreach net $sd_tracks {
+            incr position -1
+            dict set sd_bottom $net [expr {$base + $position * $track_pitch}]
+        }
+        set gate_bottom {}
+        set position 0
+        foreach net $gate_tracks {
+            dict set gate_bottom $net [expr {$base + $edge + $contact_y + [rule via_track_space] + $position * $track_pitch}]
+            incr position
+        }
+        set drawn [finger_row [dict create type $type w $width l $length \
+            fingers [lmap finger $fingers {lindex $finger 0}] regions $regions tie $ring_net \
+            edge [expr {$base + $edge}] sense 1 gate_bottom $gate_bottom sd_bottom $sd_bottom]]
+        lappend shapes {*}[dict get $drawn shapes]
+        lappend pads {*}[dict get $drawn pads]
+        lappend edges [expr {$base + $edge}]
+        foreach {net bottom} [concat $sd_bottom $gate_bottom] {
+            dict lappend spans $net [list $bottom [expr {$bottom + $track}]]
+        }
+
+        # The dummies of each row, the other devices after all rows
+        for {set finger 0} {$finger < $count} {incr finger} {
+            lassign [lindex $fingers $finger] gate name
+            if {$gate eq $ring_net} {
+                set net [lindex $regions $finger]
+                lappend device_list [list $name $net $gate $net $ring_net $model $width $length]
+            }
         }
     }
     foreach device [dict get $spec devices] {
@@ -166,21 +243,43 @@ proc reuprim::row_layout {spec} {
         lappend device_list [list $name $drain $gate $source $ring_net $model $width $length]
     }
 
-    # Tracks and their labels
+    # Tracks, their straps and the bottom row's labels
     set track_left [expr {-$sd - 0.1}]
     set track_right [expr {$row_right + 0.1}]
+    set strap_step [expr {[rule strap_space] + [rule via1]}]
     set middle [expr {$row_right / 2.0 - $sd / 2.0}]
     set labels {}
-    foreach {net bottom} [concat $sd_bottom $gate_bottom] {
-        lappend shapes [rect m2 $track_left $bottom $track_right [expr {$bottom + $track}]]
-        if {$net in $ports} {
-            lappend labels [list $net m2 [snap [expr {$middle - 0.1}]] [snap $bottom] \
-                [snap [expr {$middle + 0.1}]] [snap [expr {$bottom + $track}]]]
+    set straps {}
+    set index 0
+    dict for {net net_spans} $spans {
+        set left $track_left
+        set right $track_right
+        if {$rows > 1} {
+            set slot [expr {$index / 2 + 1}]
+            if {$index % 2 == 0} {
+                set reach [expr {-$sd - $slot * $strap_step}]
+                set left [expr {$reach - 0.05}]
+            } else {
+                set reach [expr {$row_right + $slot * $strap_step - [rule via1]}]
+                set right [expr {$reach + [rule via1] + 0.05}]
+            }
+            lappend straps {*}[strap $reach $net_spans]
         }
+        foreach span $net_spans {
+            lassign $span bottom top
+            lappend shapes [rect m2 $left $bottom $right $top]
+        }
+        if {$net in $ports} {
+            lassign [lindex $net_spans 0] bottom top
+            lappend labels [list $net m2 [snap [expr {$middle - 0.1}]] [snap $bottom] \
+                [snap [expr {$middle + 0.1}]] [snap $top]]
+        }
+        incr index
     }
+    lappend shapes {*}$straps
 
-    set ring [row_ring $type [dict get $spec ring] $ring_net $shapes [dict get $row pads]]
+    set ring [row_ring $type [dict get $spec ring] $ring_net $shapes $pads]
     lappend labels [dict get $ring label]
     return [dict create shapes [dict get $ring shapes] labels $labels ports $ports devices $device_list \
-        box [dict get $ring box] pitch $pitch]
+        box [dict get $ring box] pitch $pitch edges $edges]
 }

@@ -53,7 +53,7 @@ proc reuprim::tgate_row {type width length fingers gate ring_net ring_width} {
     lappend row_fingers [list $ring_net XDUM[string toupper $type]2]
     lappend regions [lindex $regions end]
     return [row_layout [dict create type $type w $width l $length \
-        fingers $row_fingers regions $regions devices $devices \
+        fingers [list $row_fingers] regions [list $regions] devices $devices \
         sd_tracks {A B} gate_tracks [list $gate] ports [list A B $gate $ring_net] ring $ring_width]]
 }
 
