@@ -156,3 +156,19 @@ def test_ring_without_its_transistor_or_closure_fails(layout_case, case, cell, m
     code, lines = layout_case(case, [cell])
     assert code == 1
     assert f"layout: {cell}: FAIL: {message}" in lines
+
+
+def test_folded_rows_pass(layout_case):
+    code, lines = layout_case("layout_folded.tcl", ["mirror_n_folded", "actres_folded"])
+    assert code == 0, lines
+    assert "layout: mirror_n_folded: pass" in lines
+    assert "layout: actres_folded: pass" in lines
+
+
+def test_folded_row_without_its_end_dummy_fails(layout_case):
+    cell = "mirror_n_folded_no_dummy"
+    code, lines = layout_case("layout_mirror_folded_no_dummy.tcl", [cell])
+    assert code == 1
+    faults = [line for line in lines if line.startswith(f"layout: {cell}: FAIL:")]
+    assert len(faults) == 1, lines
+    assert "missing dummy at the right end of the row at y" in faults[0]
