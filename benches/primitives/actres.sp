@@ -6,6 +6,11 @@ actres formula and even-order testbench
 xres a b vp vp xref actres_w1_l8_f1
 va a 0 {xref}
 vb b 0 {xref}
+
+* folded resistor, for the even-order residue only
+xfolded af bf vp vp xref actres_w1_l16_f4_rows4
+vaf af 0 {xref}
+vbf bf 0 {xref}
 vxref xref 0 {xref}
 vvp vp 0 {vp}
 
@@ -81,16 +86,26 @@ let error = 100 * abs(req - $req_formula) / $req_formula
 set req = "$&req"
 set req_error_pct = "$&error"
 
-* even-order residue at plus and minus 0.2 V
+* even-order residue at plus and minus 0.2 V, the worse of both resistors
 alter va dc = $peak_plus
 alter vb dc = $peak_minus
+alter vaf dc = $peak_plus
+alter vbf dc = $peak_minus
 op
 let current = -i(va)
 set current_plus = "$&current"
+let current = -i(vaf)
+set folded_plus = "$&current"
 alter va dc = $peak_minus
 alter vb dc = $peak_plus
+alter vaf dc = $peak_minus
+alter vbf dc = $peak_plus
 op
-let even = 100 * abs($current_plus - i(va)) / abs($current_plus + i(va))
+let even_reference = 100 * abs($current_plus - i(va)) / abs($current_plus + i(va))
+let even_folded = 100 * abs($folded_plus - i(vaf)) / abs($folded_plus + i(vaf))
+let even = max(even_reference, even_folded)
+set even_reference_pct = "$&even_reference"
+set even_folded_pct = "$&even_folded"
 set even_order_pct = "$&even"
 
 echo "req_ohm = $req"
@@ -99,6 +114,8 @@ let upcox_ua = 1e6 * $upcox
 echo "upcox_ua_per_v2 = $&upcox_ua"
 echo "vth_v = $vth"
 echo "req_error_pct = $req_error_pct"
+echo "even_reference_pct = $even_reference_pct"
+echo "even_folded_pct = $even_folded_pct"
 echo "even_order_pct = $even_order_pct"
 .endc
 
