@@ -5,7 +5,7 @@ reuprim draws six matched primitives for SKY130 1.8 V. Each generator is a Tcl
 procedure in the package ``reuprim``, draws the primitive with its dummies and
 ring, labels every port on metal, and writes the reference netlist of the cell
 from its parameters. The figures below were measured by ``signoff run
-signoff/primitives.toml`` on commit 1b5a8c4, on the extracted reference
+signoff/primitives.toml --release`` on commit RELEASE_COMMIT, on the extracted reference
 instances, at every corner, temperature and supply that the row names. The
 locked limits are in ``signoff/primitives.limits.toml``.
 
@@ -167,11 +167,10 @@ The reference mirrors are ``mirror_n_w1_l8_r1x1``, its cascode
 measured by ``benches/primitives/mirror.sp`` at 5 uA, with the output held at
 the input's drain voltage for the ratio and at 0.9 V for the output
 resistance. The cascode gate comes from a diode of a fifth of the branch's W/L
-at the same current. The ratio error is the worst of the three mirrors; it was
-measured with the folded mirror in the deck, on the commit that added
-``rows``, and the folded mirror is the worst of the three (0.054%, against
-0.039% for the simple mirror and 0.025% for the cascode in one row, read from
-a copy of the deck that prints each). The other rows are those of 1b5a8c4.
+at the same current. The ratio error is the worst of the three mirrors, and
+the folded mirror is the worst of them (0.054%, against 0.039% for the simple
+mirror and 0.025% for the cascode in one row, read from a copy of the deck
+that prints each, on commit 6094acb).
 
 .. list-table::
    :header-rows: 1
@@ -247,7 +246,9 @@ The build refuses a width or length below the PDK's minimum, a finger count outs
 
 The reference resistor is ``actres_w1_l8_f1``, the synapse's, extracted with
 wiring resistance and driven in antiphase by ``benches/primitives/actres.sp``
-(A and B at 1.2 V plus and minus v, gates at 0 V, n-well at 1.2 V). The
+(A and B at 1.2 V plus and minus v, gates at 0 V, n-well at 1.2 V). The same
+bench drives the folded ``actres_w1_l16_f4_rows4``, extracted the same way, for
+the even-order residue, which is the worse of the two resistors. The
 formula takes upCox and Vth from one finger of the resistor's own geometry in
 triode at its own source-gate voltage, with 10 mV from drain to source. The
 slope of the drain current over a 5 mV gate step gives upCox, and the tangent's
@@ -271,9 +272,9 @@ another geometry differs by 40 mV to 120 mV, so that method missed the row by
      - at most 10%
      - 0.79%
      - tt
-   * - even-order residue at 0.2 V
+   * - even-order residue at 0.2 V, reference and folded
      - at most 2%
-     - 0.072%
+     - 0.082% (folded), 0.072% (reference)
      - sf_cap_high, 125 C, 1.62 V
 
 Transmission gate (``tgate``)
@@ -452,8 +453,7 @@ the parameter.
 The ring has no figure of its own. Every ring of the sweep is built around a
 transistor, two around an nfet_01v8 and two around a pfet_01v8, so signoff's
 lvs matches the transistor's body to the ring's port ``B`` and proves that the
-ring is its body contact. lvs passed on all four (``signoff run
-signoff/primitives.toml`` on commit 1a17879). A ring with nothing inside holds
+ring is its body contact. lvs passed on all four. A ring with nothing inside holds
 no device, which signoff's lvs refuses, so ``tests/test_ring_extraction.py``
 covers it instead. It builds two lone rings of each tap type from a sweep of
 its own (``tests/cases/sweep_lone_rings.tcl``) and finds one net ``B`` and no
@@ -466,8 +466,9 @@ The sweep
 ``primitives/sweep.tcl`` lists the 48 instances that ``make`` builds and
 ``signoff/primitives.toml`` signs off: 15 pairs, 11 mirrors, 7 resistors, 5
 transmission gates, 6 MiM arrays and 4 rings (each around one transistor),
-the reference instances among them. Four of them are folded, each into the rows that bring its outline
-nearest square among those that keep the centroid and pass drc:
+the reference instances among them. Four of them are folded, each into the
+rows that bring its outline nearest square among those that keep the centroid
+and pass drc:
 
 .. list-table::
    :header-rows: 1
@@ -502,8 +503,5 @@ layout check (the user guide's chapter Layout check).
 Release 0.1
 -----------
 
-No tag is cut, because ``signoff/pending`` still holds one row of the
-primitives. ``actres_formula_error`` misses at 22.2% against 10%, for the
-reason given above. W=1.5 L=12, W=2 L=16 and W=2 L=8 gave 26.4%, 28.6% and
-28.5% on the schematic at tt, so the size does not bring it within the limit
-at the synapse's source-gate voltage.
+Release 0.1 contains all six primitives and the 48 instances of the sweep.
+Its notes are in the user guide's chapter Releases.
