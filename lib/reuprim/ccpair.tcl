@@ -184,39 +184,24 @@ proc reuprim::ccpair_layout {parameters} {
             }
         }
     }
-    foreach net {D1 S D2} {
-        set spans [expr {$net eq "S" ? [list [list [expr {[lsearch -exact $track_nets S] * $track_pitch}] \
-            [expr {[lsearch -exact $track_nets S] * $track_pitch + $track}]]] : [dict get $drain_spans $net]}]
-        foreach span $spans {
+    set source_bottom [expr {[lsearch -exact $track_nets S] * $track_pitch}]
+    set spans [dict merge $drain_spans $gate_spans]
+    dict set spans S [list [list $source_bottom [expr {$source_bottom + $track}]]]
+
+    # Tracks, side 1 reaching left to its strap and side 2 right
+    foreach net {D1 S D2 G1 G2} {
+        foreach span [dict get $spans $net] {
             lassign $span y1 y2
             set left $track_left
             set right $track_right
-            if {$net eq "D1" && $rows == 2} {set left [expr {[dict get $reach D1] - 0.05}]}
-            if {$net eq "D2" && $rows == 2} {set right [expr {[dict get $reach D2] + [rule via1] + 0.05}]}
+            if {$rows == 2 && $net in {D1 G1}} {set left [expr {[dict get $reach $net] - 0.05}]}
+            if {$rows == 2 && $net in {D2 G2}} {set right [expr {[dict get $reach $net] + [rule via1] + 0.05}]}
             lappend shapes [rect m2 $left $y1 $right $y2]
         }
-        lassign [lindex $spans 0] y1 y2
+        lassign [lindex [dict get $spans $net] 0] y1 y2
         lappend labels [list $net m2 [snap [expr {$middle - 0.1}]] [snap $y1] [snap [expr {$middle + 0.1}]] [snap $y2]]
         if {$rows == 2 && $net ne "S"} {
-            lappend shapes {*}[strap [dict get $reach $net] $spans]
-        }
-    }
-
-    # Gate tracks
-    foreach gate {G1 G2} {
-        set spans [dict get $gate_spans $gate]
-        foreach span $spans {
-            lassign $span y1 y2
-            set left $track_left
-            set right $track_right
-            if {$gate eq "G1" && $rows == 2} {set left [expr {[dict get $reach G1] - 0.05}]}
-            if {$gate eq "G2" && $rows == 2} {set right [expr {[dict get $reach G2] + [rule via1] + 0.05}]}
-            lappend shapes [rect m2 $left $y1 $right $y2]
-        }
-        lassign [lindex $spans 0] y1 y2
-        lappend labels [list $gate m2 [snap [expr {$middle - 0.1}]] [snap $y1] [snap [expr {$middle + 0.1}]] [snap $y2]]
-        if {$rows == 2} {
-            lappend shapes {*}[strap [dict get $reach $gate] $spans]
+            lappend shapes {*}[strap [dict get $reach $net] [dict get $spans $net]]
         }
     }
 
