@@ -15,7 +15,7 @@ Cost
 
 The budget for the whole of CI is 100 CPU-minutes, so that a machine with two
 cores finishes within 60 minutes. The figures below were measured on a clean
-clone of commit 6b71015, on an 8-core machine of the project's kind. The
+clone of commit b87923b, on an 8-core machine of the project's kind. The
 two-core figures were taken on the same machine with the run held to two cores
 by ``taskset -c 0,1``. CPU time is user plus system time from
 ``/usr/bin/time``.
@@ -29,26 +29,27 @@ by ``taskset -c 0,1``. CPU time is user plus system time from
      - CPU time
    * - ``HOME=$(mktemp -d) /usr/bin/time bash .ci/run``
      - 8
-     - 122 s
-     - 4.2 min
+     - 163 s
+     - 5.2 min
    * - ``HOME=$(mktemp -d) /usr/bin/time taskset -c 0,1 bash .ci/run``
      - 2
-     - 172 s
-     - 4.0 min
+     - 234 s
+     - 5.1 min
    * - ``/usr/bin/time signoff run signoff/primitives.toml``
      - 8
-     - 23 s
-     - 2.4 min
+     - 27 s
+     - 2.7 min
    * - ``/usr/bin/time taskset -c 0,1 signoff run signoff/primitives.toml``
      - 2
-     - 78 s
-     - 2.4 min
+     - 79 s
+     - 2.5 min
 
-CI uses about 4% of its budget. The tests take about 80 s (149 tests, one
-process, most of it in Magic and in ngspice loading the PDK's models). In the
-sign-off run, drc, lvs and extraction of 44 instances, the 85 simulations of
-the pair's rows, the mirror, resistor, gate and array rows at every point and
-the planted guard-ring gap, which rebuilds the instances and runs the layout
-check in a copy of the project, take the rest. The study's sets other than the
-smoke run are not part of CI. All seven of them (about 2750 ngspice runs) took
-about 17 minutes on seven workers of the same machine.
+CI uses about 5% of its budget. The tests take about 125 s to 140 s (246
+tests, one process, most of it in Magic and in ngspice loading the PDK's
+models, and about 25 s in the sizing script's runs). In the sign-off run, drc,
+lvs and extraction of 48 instances, the simulations of the pair's rows, the
+mirror, resistor, gate and array rows at every point and the planted
+guard-ring gap, which rebuilds the instances and runs the layout check in a
+copy of the project, take the rest. The study's sets other than the smoke run
+are not part of CI. Its mismatch set runs outside CI
+with ``make study-mismatch``.

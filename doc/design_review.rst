@@ -573,8 +573,9 @@ fixed.
        from drain to source, by linear extrapolation. The sizing script
        ``cells/dvcc/size.tcl`` and ``benches/primitives/actres.sp`` use the
        same method, so the row measures what the script sizes with.
-     - ``actres_formula_error`` in ``signoff run signoff/primitives.toml``
-       (0.79% at tt on the extracted resistor), and ``tests/test_size.py``
+     - ``actres_formula_error`` in ``signoff run signoff/primitives.toml
+       --release`` on commit b87923b (0.79% at tt on the extracted
+       resistor), and ``tests/test_size.py``
        (the script against a hand calculation and a simulated pair).
    * - P2
      - A tap ring on its own has no device, and signoff's lvs refuses a cell
@@ -586,5 +587,6 @@ fixed.
        ring, with its body on the ring. lvs then matches the device and its
        body terminal on ``B``.
      - lvs of the four ``ring_*_fet_*`` instances in ``signoff run
-       signoff/primitives.toml``. The ring with nothing inside is covered
-       by ``tests/test_ring_extraction.py`` (one net ``B``, no device).
+       signoff/primitives.toml --release`` on commit b87923b. The ring with
+       nothing inside is covered by ``tests/test_ring_extraction.py`` (one
+       net ``B``, no device).

@@ -101,4 +101,5 @@ two PMOS driven at 1.2 V plus and minus 10 mV.
 
 On the extracted ``actres_w1_l8_f1``, the primitives' bench reads upCox and
 Vth the same way and measures Req 0.79% below the formula at tt
-(``signoff run signoff/primitives.toml``, row ``actres_formula_error``).
+(``signoff run signoff/primitives.toml --release`` on commit b87923b, row
+``actres_formula_error``).

@@ -5,7 +5,7 @@ reuprim draws six matched primitives for SKY130 1.8 V. Each generator is a Tcl
 procedure in the package ``reuprim``, draws the primitive with its dummies and
 ring, labels every port on metal, and writes the reference netlist of the cell
 from its parameters. The figures below were measured by ``signoff run
-signoff/primitives.toml --release`` on commit RELEASE_COMMIT, on the extracted reference
+signoff/primitives.toml --release`` on commit b87923b, on the extracted reference
 instances, at every corner, temperature and supply that the row names. The
 locked limits are in ``signoff/primitives.limits.toml``.
 

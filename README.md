@@ -8,10 +8,12 @@ and writes a reference SPICE subcircuit beside the layout. The library will be
 proved by a grounded, flux-controlled memristor-emulator synapse built only from
 these primitives.
 
-Release 0.1 is in progress. All six primitives are built (tap guard ring,
+Release 0.1 (tag `v0.1`) contains all six primitives (tap guard ring,
 common-centroid differential pair, ratioed mirror, two-PMOS active resistor,
-transmission gate and MiM capacitor array) and pass drc, lvs and pex in
-sign-off. What is still open is listed in `signoff/pending`.
+transmission gate and MiM capacitor array) and a sweep of 48 instances, signed
+off by `signoff run signoff/primitives.toml --release`. Its notes are in
+`doc/releases.rst`. The DVCC (release 0.2) and the synapse (release 0.3) are
+not built yet, and what is still open is listed in `signoff/pending`.
 
 ## What you need
 
