@@ -77,7 +77,7 @@ gives the figures below, and ``tests/test_size.py`` holds them against a hand
 calculation from the same currents and against a separate simulation of the
 two PMOS driven at 1.2 V plus and minus 10 mV.
 
-.. list-table:: Sizes at tt, 27 C (``tclsh cells/dvcc/size.tcl -req 120e3``)
+.. list-table:: Sizes at tt, 27 C (``tclsh cells/dvcc/size.tcl -req 120e3`` and ``tests/test_size.py`` on commit b87923b)
    :header-rows: 1
 
    * - Figure

@@ -150,7 +150,7 @@ The units come in the same order as in one row, so the reference netlist has
 the same devices and two more dummies for each further row. The instance name
 ends in ``_rows`` and the count, for example ``mirror_n_w1_l8_r1x1_c_rows4``.
 
-The build refuses a ratio that is not two integers from 1 to 16, a unit below the PDK's minimum, a size off the 0.01 um step, an unknown ``type``, a ``cascode`` other than 0 or 1, or a ``rows`` that is not a whole number of at least 1 or does not divide the units into rows of equal length (a ratio of 1 to 2 has the three units O I O, which stay in one row or fold into three).
+The build refuses a ratio that is not two integers from 1 to 16, a unit below the PDK's minimum, a size off the 0.01 um step, an unknown ``type``, a ``cascode`` other than 0 or 1, or a ``rows`` that is not a whole number of at least 1 or does not divide the units into rows of equal length (a ratio of 1 to 2 has the three units O I O, which stay in one row or fold into three), and a fold that puts diffusion 15 um or more from the ring.
 
 .. image:: pictures/mirror_n_w1_l8_r1x1_c.png
    :width: 80%
@@ -233,13 +233,15 @@ count of fingers start on ``A`` and ``B`` in turn, which keeps the terminals
 point-symmetric too. The instance name ends in ``_rows`` and the count, for
 example ``actres_w1_l16_f4_rows4``.
 
-In its n-well the resistor's middle rows must stay within 15 um of the n-tap
-ring (the latch-up rule LU.3 of Magic's full rules). A fold whose outline is
-over about 30 um on both sides breaks it: ``actres_w1_l16_f4`` in eight rows
-(54 by 35 um) does, in four rows (71 by 18 um) it passes. The build does not
-check this, so keep such folds out of the sweep or run drc on them.
+Every diffusion of a folded cell must lie less than 15 um from its tap ring
+(the latch-up rules LU.2 and LU.3 of Magic's full rules), so a fold whose
+outline is over about 30 um on both sides is refused. ``actres_w1_l16_f4`` in
+eight rows (54 by 35 um) puts its middle rows 15.54 um from the ring and is
+refused, and in four rows (71 by 18 um) it is built. A trial build of the
+eight-row fold, made before the refusal was added, failed LU.3 in signoff's
+drc (``signoff run --only drc`` on that cell alone, commit b87923b).
 
-The build refuses a width or length below the PDK's minimum, a finger count outside 1 to 16, a ring below 0.41 um, or a ``rows`` that is not a whole number of at least 1, comes with an odd ``nf`` or does not divide the fingers into rows of equal length (``nf 1`` in two rows puts G1 in one row and G2 in the other).
+The build refuses a width or length below the PDK's minimum, a finger count outside 1 to 16, a ring below 0.41 um, or a ``rows`` that is not a whole number of at least 1, comes with an odd ``nf`` or does not divide the fingers into rows of equal length (``nf 1`` in two rows puts G1 in one row and G2 in the other), and a fold that puts diffusion 15 um or more from the ring.
 
 .. image:: pictures/actres_w1_l8_f1.png
    :width: 80%

@@ -40,12 +40,14 @@ Known limitations
 - The MiM array takes two capacitors only. Three or more are refused with an
   error, because each row of units has one routing channel above and one
   below.
-- With 5 um units the MiM array's ratio error is 2.4% to 3.1%, because the pad
-  and track edges do not scale with the unit count. Use units of 30 um or
+- With 5 um units the MiM array's ratio error is 2.4% to 3.1% (``signoff sim``
+  on commit 1b5a8c4), because the pad and track edges do not scale with the
+  unit count. Use units of 30 um or
   more where the ratio matters to 0.5%.
-- The build does not check Magic's latch-up rule. A pfet row folded so far
-  that its middle rows lie more than 15 um from the n-tap ring fails drc
-  (``actres_w1_l16_f4`` in eight rows), so run drc on a new fold.
+- A fold that puts diffusion 15 um or more from its tap ring breaks the
+  latch-up rules and is refused, so the largest folds come out as wide
+  rectangles rather than squares (``actres_w1_l16_f4`` in four rows, aspect
+  3.8).
 - ``rows`` keeps the common centroid only for an order that reads the same
   from either end and divides into rows of equal length. Other values are
   refused.

@@ -39,6 +39,7 @@ BAD = [
     ("sweep_mirror_narrow.tcl", "mirror_n_w0p3_l8_r1x1", "parameter w = 0.3 um is below the minimum of 0.42 um"),
     ("sweep_mirror_unknown_type.tcl", "mirror_x_w1_l8_r1x1", "parameter type must be one of n, p"),
     ("sweep_actres_short.tcl", "actres_w1_l0p1_f1", "parameter l = 0.1 um is below the minimum of 0.15 um"),
+    ("sweep_actres_latch_up.tcl", "actres_w1_l16_f4_rows8", "parameter rows = 8: diffusion lies 15.54 um from the tap ring"),
     ("sweep_actres_no_fingers.tcl", "actres_w1_l8_f0", "parameter nf must be a number of fingers from 1 to 16"),
     ("sweep_mirror_bad_rows.tcl", "mirror_n_w1_l8_r1x2_rows2", "parameter rows = 2 does not divide the 3 units"),
     ("sweep_actres_bad_rows.tcl", "actres_w1_l8_f1_rows2", "parameter rows = 2 cannot keep the common centroid"),

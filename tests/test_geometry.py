@@ -368,3 +368,28 @@ def test_instance_names_of_folded_rows(tcl):
     assert result["ring"] == "mirror_p_w1_l4_r1x4_rows5_g1"
     assert result["one"] == "mirror_n_w1_l8_r1x1_c"
     assert result["resistor"] == "actres_w1_l16_f4_rows4"
+
+
+@pytest.mark.parametrize("side, refused", [("28.98", False), ("29.02", True)])
+def test_diffusion_just_past_the_latch_up_reach_is_refused(tcl, side, refused):
+    # A square of diffusion alone lies half its side plus the clearance from the ring
+    result = tcl(f"puts [dict get [reuprim::row_ring n 0.5 B {{{{ndiff 0 0 {side} {side}}}}} {{}}] box]")
+    assert (result.code != 0) == refused, result.out + result.err
+    if refused:
+        assert "diffusion lies 15.01 um from the tap ring" in result.err
+
+
+@pytest.mark.parametrize("shapes", [
+    "{pdiff -5 -5 1 1} {pdiff 0 10 2 30} {poly 5 5 30 30}",
+    "{poly 5 5 30 30} {pdiff 0 10 2 30} {pdiff -5 -5 1 1}",
+], ids=["far_last", "far_first"])
+def test_tap_distance_takes_the_farthest_diffusion(tcl, shapes):
+    result = values(tcl(f'puts "reach=[reuprim::tap_distance {{{shapes}}} {{-10 -10 40 40}}]"'))
+    assert float(result["reach"]) == pytest.approx(12.0)
+
+
+def test_fold_beyond_the_latch_up_reach_is_refused(tcl):
+    result = tcl("reuprim::actres_check {w 1 l 16 nf 4 rows 8 ring 0.5}")
+    assert result.code != 0
+    assert "actres: parameter rows = 8: diffusion lies 15.54 um from the tap ring" in result.err
+    assert tcl("reuprim::actres_check {w 1 l 16 nf 4 rows 4 ring 0.5}").code == 0

@@ -30,6 +30,9 @@ proc reuprim::actres_check {parameters} {
         check_rows actres $parameters [actres_order $fingers]
     }
     check_length actres $parameters ring [rule ring_min_width] 0.01
+    if {[dict exists $parameters rows]} {
+        check_tap_reach actres $parameters
+    }
     return $parameters
 }
 

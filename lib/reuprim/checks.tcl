@@ -67,3 +67,13 @@ proc reuprim::check_rows {generator parameters order} {
         error "$generator: parameter rows = $rows $message"
     }
 }
+
+# A fold must leave every diffusion within the latch-up reach of the ring
+proc reuprim::check_tap_reach {generator parameters} {
+    if {[dict get $parameters rows] == 1} {
+        return
+    }
+    if {[catch {${generator}_layout $parameters} message]} {
+        error "$generator: parameter rows = [dict get $parameters rows]: $message"
+    }
+}

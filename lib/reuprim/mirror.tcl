@@ -31,6 +31,9 @@ proc reuprim::mirror_check {parameters} {
         check_rows mirror $parameters [mirror_pattern [dict get $parameters ratio]]
     }
     check_length mirror $parameters ring [rule ring_min_width] 0.01
+    if {[dict exists $parameters rows]} {
+        check_tap_reach mirror $parameters
+    }
     return $parameters
 }
 

@@ -87,25 +87,11 @@ proc reuprim::ring_fet_layout {type width length} {
     set gate_via_y [expr {$contact_y + $half_cont + $half_via}]
     set pad_overhang [expr {$track - [rule via1]}]
 
-    # Diffusion, gate and gate contact
-    set shapes [list [rect [dict get $layers diff] [expr {-$sd}] 0 [expr {$length + $sd}] $width]]
-    lappend shapes [rect poly 0 [expr {-[rule poly_endcap]}] $length [expr {$contact_y + $pad_half}]]
-    lappend shapes {*}[poly_contact $gate_x $contact_y $pad]
-
-    # Source and drain down to their vias
-    foreach x [list $source_x $drain_x] {
-        lappend shapes {*}[diff_contact [dict get $layers diffcont] $x \
-            [rule diff_cont_surround] [expr {$width - [rule diff_cont_surround]}]]
-        lappend shapes [rect m1 [expr {$x - $half_via}] [expr {$sd_via_y - $half_via - [rule via1_end]}] \
-            [expr {$x + $half_via}] $width]
-        lappend shapes [via1 $x $sd_via_y]
-    }
-
-    # Gate up to its via
-    lappend shapes [centred mcon $gate_x $contact_y [rule mcon] [rule mcon]]
-    lappend shapes [rect m1 [expr {$gate_x - $half_via}] [expr {$contact_y - $half_cont - [rule m1_mcon_end]}] \
-        [expr {$gate_x + $half_via}] [expr {$gate_via_y + $half_via + [rule via1_end]}]]
-    lappend shapes [via1 $gate_x $gate_via_y]
+    # Finger, source and drain down to their vias and the gate up to its own
+    set row [finger_row [dict create type $type w $width l $length fingers {G} regions {S D} tie {} \
+        edge 0 sense 1 gate_bottom [dict create G [expr {$gate_via_y - $track / 2.0}]] \
+        sd_bottom [dict create S [expr {$sd_via_y - $track / 2.0}] D [expr {$sd_via_y - $track / 2.0}]]]]
+    set shapes [dict get $row shapes]
 
     # Pads, source and drain widened away from each other
     set pads [list \

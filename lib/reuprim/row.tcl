@@ -93,6 +93,11 @@ proc reuprim::finger_row {row} {
 proc reuprim::row_ring {type ring_width net shapes pads} {
     set half_cont [expr {[rule contact] / 2.0}]
     set inner [grow [bbox $shapes] [rule ring_clearance]]
+    set reach [tap_distance $shapes $inner]
+    if {$reach >= [rule tap_reach]} {
+        error [format "diffusion lies %.2f um from the tap ring, and the latch-up rules allow less than %g um" \
+            $reach [rule tap_reach]]
+    }
     lassign $inner ring_x1 ring_y1 ring_x2 ring_y2
     foreach entry $pads {
         lassign $entry centre y side
@@ -102,6 +107,27 @@ proc reuprim::row_ring {type ring_width net shapes pads} {
     lappend shapes {*}[ring_shapes [dict get {n p p n} $type] $ring_width $inner]
     return [dict create shapes $shapes label [ring_label $net $ring_width $inner] \
         box [grow $inner $ring_width]]
+}
+
+# Largest distance from a device diffusion to the edges of the ring's inner box
+#
+# The point of a rectangle farthest from the nearest box edge has each
+# coordinate as near the box's centre as the rectangle allows, so x and y can
+# be taken one at a time.
+proc reuprim::tap_distance {shapes inner} {
+    lassign $inner x1 y1 x2 y2
+    set centre_x [expr {($x1 + $x2) / 2.0}]
+    set centre_y [expr {($y1 + $y2) / 2.0}]
+    set reach 0.0
+    foreach shape $shapes {
+        lassign $shape layer left bottom right top
+        if {$layer ni {ndiff pdiff}} continue
+        set x [expr {min(max($centre_x, $left), $right)}]
+        set y [expr {min(max($centre_y, $bottom), $top)}]
+        set distance [expr {min($x - $x1, $x2 - $x, $y - $y1, $y2 - $y)}]
+        set reach [expr {max($reach, $distance)}]
+    }
+    return $reach
 }
 
 # Cut an order of units into rows of equal length, the bottom row first

@@ -37,6 +37,7 @@ namespace eval reuprim {
         strap_space        0.50  "diffusion end to an m1 strap, strap to strap"
         ring_clearance     0.50  "shapes to the guard ring"
         ring_min_width     0.41  "narrowest guard ring"
+        tap_reach          15.0  "diffusion to its tap ring, below (LU.2, LU.3)"
         tap_cont_surround  0.12  "tap around its contacts"
         well_surround      0.18  "n-well around an n-tap"
         dnwell_to_ptap     1.0   "isolated p-tap ring to its n-well"
