@@ -8,9 +8,10 @@ Release 0.1 is tag ``v0.1``. ``signoff run signoff/primitives.toml
 --release`` ended in ``SIGNOFF PASS`` on the tagged commit and on commit
 b87923b, whose figures the user guide quotes. The commits between them draw
 every cell as before (the .mag and .spice files are the same) and add a
-refusal of folds beyond the latch-up reach. drc, lvs and pex passed on all 48 instances of the sweep, every row of
-``signoff/primitives.limits.toml`` was met on the extracted reference
-instances, and the planted guard-ring gap was caught.
+refusal of folds beyond the latch-up reach. drc, lvs and pex passed on all 48
+instances of the sweep, every row of ``signoff/primitives.limits.toml`` was met
+on the extracted reference instances, and the planted guard-ring gap was
+caught.
 
 .. list-table:: Contents
    :header-rows: 1
