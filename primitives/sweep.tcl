@@ -19,6 +19,9 @@ set instances {
     ccpair_p_w1p5_l0p15_f4_r2 ccpair {type p w 1.5 l 0.15 nf 4 rows 2 ring 0.5}
     ccpair_p_w3_l0p15_f4_r1   ccpair {type p w 3 l 0.15 nf 4 rows 1 ring 0.5}
     ccpair_p_w1p5_l2_f2_r1    ccpair {type p w 1.5 l 2 nf 2 rows 1 ring 0.5}
+    ccpair_n_w2_l1_f2_r1_split ccpair {type n w 2 l 1 nf 2 rows 1 split 1 ring 0.5}
+    ccpair_n_w1_l2_f4_r2_split ccpair {type n w 1 l 2 nf 4 rows 2 split 1 ring 0.5}
+    ccpair_p_w2_l2_f2_r1_split ccpair {type p w 2 l 2 nf 2 rows 1 split 1 ring 0.5}
     mirror_n_w1_l8_r1x1       mirror {type n w 1 l 8 ratio {1 1} cascode 0 ring 0.5}
     mirror_n_w1_l8_r1x1_c     mirror {type n w 1 l 8 ratio {1 1} cascode 1 ring 0.5}
     mirror_n_w2_l1_r1x2       mirror {type n w 2 l 1 ratio {1 2} cascode 0 ring 0.5}

@@ -32,6 +32,9 @@ BAD = [
     ("sweep_ring_fet_cell.tcl", "ring_p_core_fet_w1_l0p5", "parameter fet must be 0 when parameter cell names a cell"),
     ("sweep_ring_fet_garbled.tcl", "ring_p_w0p5_6x4_fet_w1_l0p5", "parameter fet must be one of 0, 1"),
     ("sweep_ring_fet_missing_width.tcl", "ring_p_w0p5_6x4_fet_l0p5", "missing parameter w"),
+    ("sweep_split_two.tcl", "ccpair_n_w2_l1_f2_r1_split", 'parameter split must be one of 0, 1, not "2"'),
+    ("sweep_split_garbled.tcl", "ccpair_n_w2_l1_f2_r1_split", 'parameter split must be one of 0, 1, not "1x"'),
+    ("sweep_split_odd_fingers.tcl", "ccpair_n_w2_l1_f3_r1_split", "parameter nf must be an even number"),
     ("sweep_wrong_name.tcl", "ccpair_n_w2_l0p5_f2_r2", 'the parameters make the name "ccpair_n_w1p5_l0p5_f2_r1"'),
     ("sweep_unknown_generator.tcl", "opamp_n_w1_l1", 'no generator "opamp"'),
     ("sweep_mirror_bad_ratio.tcl", "mirror_n_w1_l8_r1x1", "parameter ratio must be two positive integers"),
@@ -100,6 +103,32 @@ def test_reference_netlist_of_the_pair(build):
     assert sorted(device[1:5] for device in dummies) == sorted(
         [["D1", "B", "D1", "B"], ["D1", "B", "D1", "B"], ["D2", "B", "D2", "B"], ["D2", "B", "D2", "B"]])
     assert all(device[5:] == ["sky130_fd_pr__nfet_01v8", "w=1.5", "l=0.5"] for device in devices)
+
+
+@pytest.mark.parametrize("name, model, fingers, rows, isolations", [
+    ("ccpair_n_w2_l1_f2_r1_split", "nfet", 2, 1, 2),
+    ("ccpair_p_w1_l2_f4_r2_split", "pfet", 4, 2, 4),
+])
+def test_reference_netlist_of_a_split_pair(build, name, model, fingers, rows, isolations):
+    result, folder = build(CASES / "sweep_split.tcl")
+    print(result.out)
+    assert result.code == 0, result.err
+    assert len(written(folder, name)) == 3
+    lines = (folder / "spice" / f"{name}.spice").read_text().splitlines()
+    print("\n".join(lines))
+    assert lines[1] == f".subckt {name} D1 D2 G1 G2 S1 S2 B"
+    devices = [line.split() for line in lines if line.startswith("X")]
+    kinds = {prefix: [device[1:5] for device in devices if device[0].startswith(prefix)]
+             for prefix in ("XA", "XB", "XISO", "XDUM")}
+    assert kinds["XA"] == [["D1", "G1", "S1", "B"]] * fingers
+    assert kinds["XB"] == [["D2", "G2", "S2", "B"]] * fingers
+    assert kinds["XISO"] == [["D1", "B", "D2", "B"]] * isolations
+    assert len(kinds["XDUM"]) == 2 * rows
+    assert all(drain == source and drain in ("S1", "S2") and gate == body == "B"
+               for drain, gate, source, body in kinds["XDUM"])
+    assert len(devices) == sum(len(group) for group in kinds.values())
+    size = ["w=2", "l=1"] if rows == 1 else ["w=1", "l=2"]
+    assert all(device[5:] == [f"sky130_fd_pr__{model}_01v8"] + size for device in devices)
 
 
 def test_ring_netlist_has_only_its_port(build):

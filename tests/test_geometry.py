@@ -50,6 +50,143 @@ def test_row_nets_refuse_a_drain_across_sides(tcl):
     assert "would share a drain across sides" in result.err
 
 
+@pytest.mark.parametrize("fingers, rows", list(itertools.product([2, 4, 6, 8], [1, 2])))
+def test_split_pattern_keeps_the_centroid_and_the_sides_apart(tcl, fingers, rows):
+    result = values(tcl(f"""
+        set pattern [reuprim::ccpair_pattern {fingers} {rows} 1]
+        puts "pattern=[join $pattern |]"
+        puts "centroids=[reuprim::centroids $pattern]"
+        puts "nets=[join [lmap row $pattern {{reuprim::split_row_nets $row}}] |]"
+    """))
+    pattern = [row.split() for row in result["pattern"].split("|")]
+    nets = [row.split() for row in result["nets"].split("|")]
+    letters = [letter for row in pattern for letter in row]
+    assert len(pattern) == rows
+    assert letters.count("A") == letters.count("B") == fingers
+    centroids = centroid_table(result["centroids"])
+    assert centroids["A"] == centroids["B"]
+
+    # Every finger lies between its own side's nets, an isolation finger between the drains
+    between = {"A": {"D1", "S1"}, "B": {"D2", "S2"}, "I": {"D1", "D2"}}
+    for row, regions in zip(pattern, nets):
+        assert len(regions) == len(row) + 1
+        for finger, letter in enumerate(row):
+            assert {regions[finger], regions[finger + 1]} == between[letter]
+
+
+def test_split_row_nets_give_each_side_its_source(tcl):
+    result = values(tcl("""
+        puts "one=[reuprim::split_row_nets {A I B B I A}]"
+        puts "two=[reuprim::split_row_nets {B I A A I B}]"
+        puts "short=[reuprim::split_row_nets {A I B}]"
+    """))
+    assert result["one"] == "S1 D1 D2 S2 D2 D1 S1"
+    assert result["two"] == "S2 D2 D1 S1 D1 D2 S2"
+    assert result["short"] == "S1 D1 D2 S2"
+
+
+@pytest.mark.parametrize("letters, message", [
+    ("A B B A", "fingers of both sides"),
+    ("I A I B", "has no finger beside it"),
+    ("A I I B", "has no finger beside it"),
+    ("A I B I A", "would put its source next to an isolation finger"),
+    ("A I C", "belongs to no side"),
+])
+def test_split_row_nets_refuse_a_row_that_joins_the_sides(tcl, letters, message):
+    result = tcl(f"reuprim::split_row_nets {{{letters}}}")
+    assert result.code != 0
+    assert message in result.err
+
+
+@pytest.mark.parametrize("parameters, isolations", [
+    ("type n w 2 l 1 nf 2 rows 1 split 1 ring 0.5", 2),
+    ("type n w 1 l 2 nf 4 rows 2 split 1 ring 0.5", 4),
+    ("type p w 2 l 2 nf 4 rows 1 split 1 ring 0.5", 4),
+])
+def test_split_pair_devices_and_ports(tcl, parameters, isolations):
+    result = values(tcl(f"""
+        set layout [reuprim::ccpair_layout {{{parameters}}}]
+        puts "ports=[dict get $layout ports]"
+        puts "labels=[lsort [lmap label [dict get $layout labels] {{lindex $label 0}}]]"
+        foreach device [dict get $layout devices] {{ puts "[lindex $device 0]=[lrange $device 1 4]" }}
+    """))
+    settings = dict(zip(parameters.split()[::2], parameters.split()[1::2]))
+    fingers, rows = int(settings["nf"]), int(settings["rows"])
+    assert result["ports"] == "D1 D2 G1 G2 S1 S2 B"
+    assert result["labels"] == "B D1 D2 G1 G2 S1 S2"
+    devices = {name: device.split() for name, device in result.items() if name.startswith("X")}
+    side_a = [device for name, device in devices.items() if name.startswith("XA")]
+    side_b = [device for name, device in devices.items() if name.startswith("XB")]
+    isolation = [device for name, device in devices.items() if name.startswith("XISO")]
+    dummies = [device for name, device in devices.items() if name.startswith("XDUM")]
+    assert side_a == [["D1", "G1", "S1", "B"]] * fingers
+    assert side_b == [["D2", "G2", "S2", "B"]] * fingers
+    assert isolation == [["D1", "B", "D2", "B"]] * isolations
+    assert len(dummies) == 2 * rows
+    assert all(device[0] == device[2] and device[1] == "B" for device in dummies)
+
+
+@pytest.mark.parametrize("parameters", [
+    "type n w 3 l 1 nf 4 rows 2 ring 0.5",
+    "type p w 1.5 l 0.15 nf 2 rows 1 ring 0.5",
+])
+def test_split_0_draws_what_no_split_draws(tcl, parameters):
+    result = values(tcl(f"""
+        set plain [reuprim::ccpair_layout {{{parameters}}}]
+        set shared [reuprim::ccpair_layout {{{parameters} split 0}}]
+        foreach key {{shapes labels ports devices box}} {{
+            puts "$key=[expr {{[dict get $plain $key] eq [dict get $shared $key]}}]"
+        }}
+    """))
+    assert result == {"shapes": "1", "labels": "1", "ports": "1", "devices": "1", "box": "1"}
+
+
+@pytest.mark.parametrize("sense, side", [(1, "up"), (-1, "down")])
+def test_tie_finger_inside_a_row_reaches_the_ring_across_its_far_side(tcl, sense, side):
+    result = values(tcl(f"""
+        set row [reuprim::finger_row {{type n w 1 l 0.5 fingers {{B G1 B G2 B}} regions {{D1 D1 D1 D2 D2 D2}}
+            tie B edge 0 sense {sense} gate_bottom {{G1 {3 * sense} G2 {4 * sense}}}
+            sd_bottom {{D1 {-2 * sense} D2 {-3 * sense}}}}}]
+        puts "sides=[lmap pad [dict get $row pads] {{lindex $pad 2}}]"
+        set ring [reuprim::row_ring n 0.5 B [dict get $row shapes] [dict get $row pads]]
+        set middle [lindex [dict get $row pads] 1]
+        set ties {{}}
+        foreach shape [dict get $ring shapes] {{
+            lassign $shape layer x1 y1 x2 y2
+            if {{$layer eq "li" && $x1 < [lindex $middle 0] && $x2 > [lindex $middle 0]}} {{
+                lappend ties "$y1 $y2"
+            }}
+        }}
+        puts "ties=[join $ties ,]"
+        puts "box=[dict get $ring box]"
+    """))
+    assert result["sides"] == f"-1 {side} 1"
+
+    # The tie runs from the pad's centre to the middle of the ring's far side
+    ties = [[float(value) for value in tie.split()] for tie in result["ties"].split(",")]
+    box = [float(value) for value in result["box"].split()]
+    pad_y = 1 + 0.4
+    if sense > 0:
+        assert [pad_y, box[3] - 0.25] in ties
+    else:
+        assert [box[1] + 0.25, -pad_y] in ties
+
+
+@pytest.mark.parametrize("split, refused", [("0", False), ("1", False), ("2", True), ("-1", True),
+                                            ("yes", True), ("1x", True), ("{}", True)])
+def test_split_must_be_0_or_1(tcl, split, refused):
+    result = tcl(f"reuprim::ccpair_check {{type n w 2 l 1 nf 2 rows 1 split {split} ring 0.5}}")
+    assert (result.code != 0) == refused, result.err
+    if refused:
+        assert "ccpair: parameter split must be one of 0, 1, not" in result.err
+
+
+def test_split_with_odd_fingers_is_refused(tcl):
+    result = tcl("reuprim::ccpair_check {type n w 2 l 1 nf 3 rows 2 split 1 ring 0.5}")
+    assert result.code != 0
+    assert 'ccpair: parameter nf must be an even number of fingers per side of at least 2, not "3"' in result.err
+
+
 @pytest.mark.parametrize("parameters", [
     "type n w 3 l 1 nf 4 rows 2 ring 0.5",
     "type p w 1.5 l 0.15 nf 2 rows 1 ring 0.5",
@@ -119,6 +256,17 @@ def test_instance_names(tcl):
     assert result["ring"] == "ring_n_w0p5_6x4"
     assert result["none"] == "ring_n_w0p5_6x4"
     assert result["fet"] == "ring_p_w1_10x3_fet_w0p8_l2"
+
+
+def test_instance_names_of_split_pairs(tcl):
+    result = values(tcl("""
+        puts "split=[reuprim::instance_name ccpair {type n w 2 l 1 nf 4 rows 1 split 1 ring 0.5}]"
+        puts "shared=[reuprim::instance_name ccpair {type n w 2 l 1 nf 4 rows 1 split 0 ring 0.5}]"
+        puts "ring=[reuprim::instance_name ccpair {type p w 2 l 2 nf 2 rows 2 split 1 ring 1}]"
+    """))
+    assert result["split"] == "ccpair_n_w2_l1_f4_r1_split"
+    assert result["shared"] == "ccpair_n_w2_l1_f4_r1"
+    assert result["ring"] == "ccpair_p_w2_l2_f2_r2_split_g1"
 
 
 def test_spice_lengths_convert_to_um(tcl):

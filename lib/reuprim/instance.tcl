@@ -21,6 +21,9 @@ proc reuprim::instance_name {generator parameters} {
             set name [format "ccpair_%s_w%s_l%s_f%s_r%s" [dict get $parameters type] \
                 [name_number [dict get $parameters w]] [name_number [dict get $parameters l]] \
                 [dict get $parameters nf] [dict get $parameters rows]]
+            if {[ccpair_split $parameters]} {
+                append name _split
+            }
             if {[dict get $parameters ring] != 0.5} {
                 append name _g[name_number [dict get $parameters ring]]
             }

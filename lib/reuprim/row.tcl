@@ -16,7 +16,10 @@ namespace eval reuprim {}
 #
 # A gate track lies on the far side of the row, where the stub reaches its
 # far edge; a source and drain track lies on the near side.  Returns the
-# shapes and the pad {x y side} of each dummy, side -1 in the left half.
+# shapes and the pad {x y side} of each finger on the tie net, side -1 in the
+# left half and 1 in the right.  A tie finger inside the row (a gate
+# isolation between two nets) cannot reach the ring sideways past the other
+# gates, so its side is up or down, across the far side of the row.
 proc reuprim::finger_row {row} {
     set length [dict get $row l]
     set fingers [dict get $row fingers]
@@ -54,7 +57,11 @@ proc reuprim::finger_row {row} {
 
         # A gate on the tie net makes a dummy, whatever the caller meant
         if {$gate eq [dict get $row tie]} {
-            lappend pads [list $centre $pad_y [expr {$finger < $count / 2 ? -1 : 1}]]
+            if {$finger > 0 && $finger < $count - 1} {
+                lappend pads [list $centre $pad_y [expr {$sense > 0 ? "up" : "down"}]]
+            } else {
+                lappend pads [list $centre $pad_y [expr {$finger < $count / 2 ? -1 : 1}]]
+            }
             continue
         }
         if {![dict exists $gate_bottom $gate]} {
@@ -86,7 +93,8 @@ proc reuprim::finger_row {row} {
     return [dict create shapes $shapes pads $pads]
 }
 
-# Tap ring around shapes, with each dummy pad tied to it on li
+# Tap ring around shapes, with each dummy pad tied to it on li, sideways or
+# straight up or down
 #
 # Returns the shapes with the ties and the ring, the ring's label on net,
 # and the ring's outer box.
@@ -101,8 +109,20 @@ proc reuprim::row_ring {type ring_width net shapes pads} {
     lassign $inner ring_x1 ring_y1 ring_x2 ring_y2
     foreach entry $pads {
         lassign $entry centre y side
-        set end [expr {$side < 0 ? $ring_x1 - $ring_width / 2.0 : $ring_x2 + $ring_width / 2.0}]
-        lappend shapes [rect li $centre [expr {$y - $half_cont}] $end [expr {$y + $half_cont}]]
+        switch -- $side {
+            up {
+                lappend shapes [rect li [expr {$centre - $half_cont}] $y \
+                    [expr {$centre + $half_cont}] [expr {$ring_y2 + $ring_width / 2.0}]]
+            }
+            down {
+                lappend shapes [rect li [expr {$centre - $half_cont}] [expr {$ring_y1 - $ring_width / 2.0}] \
+                    [expr {$centre + $half_cont}] $y]
+            }
+            default {
+                set end [expr {$side < 0 ? $ring_x1 - $ring_width / 2.0 : $ring_x2 + $ring_width / 2.0}]
+                lappend shapes [rect li $centre [expr {$y - $half_cont}] $end [expr {$y + $half_cont}]]
+            }
+        }
     }
     lappend shapes {*}[ring_shapes [dict get {n p p n} $type] $ring_width $inner]
     return [dict create shapes $shapes label [ring_label $net $ring_width $inner] \
