@@ -58,6 +58,9 @@ Common-centroid differential pair (``ccpair``)
    * - ``ring``
      - width of the guard ring, um
      - at least 0.41, in steps of 0.01
+   * - ``split``
+     - a source of its own for each side (default 0)
+     - 0 (shared ``S``) or 1 (``S1`` and ``S2``)
 
 
 One finger of each side shares a source diffusion, and these pairs of fingers
@@ -69,7 +72,24 @@ that in one row both row ends are drains of side 1, so ``D1`` carries the
 dummies' junction and overlap capacitance. Use two rows where both drains must
 see the same load.
 
-The build refuses a width below 0.42 um, a length below 0.15 um, a size off the 0.01 um step, an odd or missing finger count, a row count other than 1 or 2, an unknown ``type``, a ring below 0.41 um or a missing parameter.
+With ``split 1`` each side has a source of its own, and the ports are
+``D1 D2 G1 G2 S1 S2 B``. Use it for a source-degenerated or split-tail input
+pair, or for a pair of folded-cascode transistors whose gates you tie outside
+the cell. The fingers keep the order A B B A (and the exchanged second row),
+and an isolation finger with its gate on ``B`` is placed wherever the two sides
+meet, between ``D1`` and ``D2``, so no diffusion joins the sides. Two
+neighbouring fingers of one side share their source (D1 A S1 A D1). A finger
+alone at a row end has its source at the row end, and the dummy beside it sits
+on that source, so in one row ``S1`` carries both dummies' junction
+capacitance. Both sides keep one centroid, and every isolation finger adds the
+same load to ``D1`` as to ``D2``. The reference netlist lists each isolation
+finger as a device ``XISO`` from ``D1`` to ``D2`` with its gate and body on
+``B``, because lvs sees it as one. Each row has all four source and drain
+tracks, so the cell is taller than the pair with a shared source. The instance
+name ends in ``_split``, for example ``ccpair_n_w2_l1_f2_r1_split``. A missing
+``split`` is 0, which draws the pair with its shared source as above.
+
+The build refuses a width below 0.42 um, a length below 0.15 um, a size off the 0.01 um step, an odd or missing finger count, a row count other than 1 or 2, an unknown ``type``, a ``split`` other than 0 or 1, a ring below 0.41 um or a missing parameter.
 
 .. image:: pictures/ccpair_n_w3_l1_f4_r2.png
    :width: 80%
@@ -465,8 +485,9 @@ type around its transistor and finds the transistor's body on ``B``.
 The sweep
 ---------
 
-``primitives/sweep.tcl`` lists the 48 instances that ``make`` builds and
-``signoff/primitives.toml`` signs off: 15 pairs, 11 mirrors, 7 resistors, 5
+``primitives/sweep.tcl`` lists the 51 instances that ``make`` builds and
+``signoff/primitives.toml`` signs off: 18 pairs (three of them with split
+sources, in the sizes that the DVCC will use), 11 mirrors, 7 resistors, 5
 transmission gates, 6 MiM arrays and 4 rings (each around one transistor),
 the reference instances among them. Four of them are folded, each into the
 rows that bring its outline nearest square among those that keep the centroid
@@ -505,5 +526,6 @@ layout check (the user guide's chapter Layout check).
 Release 0.1
 -----------
 
-Release 0.1 contains all six primitives and the 48 instances of the sweep.
+Release 0.1 contains all six primitives and the 48 instances that the sweep
+held then, before the pairs with split sources were added.
 Its notes are in the user guide's chapter Releases.
