@@ -5,22 +5,31 @@ PYTHON ?= python3
 WORKERS ?= 2
 STUDY_SETS = tt corners options mismatch drift dvcc dcsplit
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CONFIGS = signoff/primitives.toml
+CONFIGS = signoff/primitives.toml signoff/dvcc.toml
 RESISTOR_REQ ?= 120e3
 SHELL = /bin/bash
 .SHELLFLAGS = -o pipefail -c
 
 export PDK_ROOT
 
-.PHONY: all primitives sizes pictures check-layout study-smoke study-review $(addprefix study-,$(STUDY_SETS)) test pytest signoff clean
+.PHONY: all primitives dvcc sizes pictures check-layout study-smoke study-review $(addprefix study-,$(STUDY_SETS)) test pytest signoff clean
 
-all: primitives
+all: primitives dvcc
 
 # Build every primitive instance into build/
 primitives:
 	@mkdir -p build
 	@$(MAGIC) primitives/build.tcl 2>&1 | tee build/primitives.log | grep --line-buffered '^build:' \
 	    || { tail -n 20 build/primitives.log; exit 1; }
+
+# DVCC schematic with the reference netlists of the primitives it places
+dvcc: primitives
+	@cells=$$(awk 'tolower($$1) ~ /^x/ {print $$NF}' cells/dvcc/dvcc.spice | grep -v '^dvcc_' | sort -u); \
+	for cell in $$cells; do \
+	    [ -f build/spice/$$cell.spice ] || { echo "dvcc: no primitive $$cell in build/spice"; exit 1; }; \
+	done; \
+	cat cells/dvcc/dvcc.spice $$(printf 'build/spice/%s.spice ' $$cells) > build/spice/dvcc.spice; \
+	echo "dvcc: build/spice/dvcc.spice with $$(echo $$cells | wc -w) primitives"
 
 # Check rings and dummies of every built instance
 check-layout:
@@ -52,7 +61,7 @@ study-review:
 pictures: primitives
 	klayout -zz -r primitives/picture.py
 
-test: primitives check-layout study-smoke pytest signoff
+test: primitives dvcc check-layout study-smoke pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -v tests

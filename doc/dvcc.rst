@@ -2,10 +2,112 @@ DVCC
 ====
 
 The DVCC drives the synapse's active resistor from its X and XB outputs and
-copies the X current into the integrating node through Z. Its schematic,
-layout and benches are not built yet, and every DVCC row stands in
-``signoff/pending``. What exists today is the sizing script of the active
-resistor, which the DVCC and the synapse read.
+copies the X current into the integrating node through Z. X follows
+XREF + (Y1 - Y2) and XB follows XREF - (Y1 - Y2), so the resistor between them
+is driven in antiphase about XREF. Z pushes the current that leaves X into its
+node when INC is high and sinks it when INC is low.
+
+The schematic (``cells/dvcc/dvcc.spice``) is built only from instances of the
+primitives' reference subcircuits, each of which is in the sweep and passes
+drc, lvs and the layout check. ``make dvcc`` writes
+``build/spice/dvcc.spice``, which holds the DVCC's own subcircuits followed by
+the reference netlists of the primitives it places, and which
+``signoff/dvcc.toml`` holds to the DVCC rows. The layout and the offset sampler
+are not built yet. AZ is a port of the subcircuit with nothing behind it.
+
+This first schematic meets the systematic offset, input capacitance and supply
+rows, but not the tracking, bandwidth, Z copy or even-order rows (see
+Figures). Every row that misses stands in ``signoff/pending`` with its best
+figure and the point where it misses.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level or function
+   * - Y1, Y2
+     - input
+     - 0.7 V to 1.1 V, high impedance
+   * - XREF
+     - reference input
+     - 1.2 V
+   * - X
+     - output
+     - XREF + (Y1 - Y2)
+   * - XB
+     - output
+     - XREF - (Y1 - Y2)
+   * - Z
+     - current output
+     - the X current, pushed out when INC is high and sunk when INC is low,
+       at 0.7 V to 1.1 V
+   * - INC
+     - digital input
+     - direction of the Z copy
+   * - AZ
+     - digital input
+     - offset sampling phase, not connected yet
+   * - IBIAS
+     - bias current input
+     - 1 uA into the pin, which is a diode-connected nfet_01v8 to VSS
+   * - VDD, VSS
+     - supply
+     - 1.62 V to 1.98 V, 0 V
+
+Circuit
+-------
+
+X and XB are two loops of one circuit (``dvcc_loop``). Each loop compares two
+input voltages with two feedback voltages in a pair of transconductors
+(``dvcc_gm``), folds their currents into a folded cascode and drives a
+class-A output, whose pfet_01v8 source is fixed and whose nfet_01v8 sink the
+loop controls. The X loop compares Y1 - Y2 with X - XREF. The XB loop takes X
+as its input and compares XREF - X with XB - XREF, so its two transconductors
+work at the same common mode and the same differential voltage, and XB stays
+the mirror image of X about XREF whatever the X loop's own error is. Only the
+X loop loads Y1.
+
+Each transconductor is a split-source nfet pair
+(``ccpair_n_w2_l1_f2_r1_split``) with a tail of 0.5 uA on each source
+(``mirror_n_w1_l8_r1x1``) and a Krummenacher-Joehl degeneration between the
+sources, two nfet in series whose gates are the pair's own inputs
+(``ccpair_n_w1_l2_f2_r1``). The gates of the degeneration follow the input
+common mode, so the Y pair at 0.9 V and the feedback pair at 1.2 V keep nearly
+the same transconductance. The folded cascode's sources are
+``mirror_p_w2_l2_r3x3``, its cascodes a split pfet pair with both gates on the
+cascode bias (``ccpair_p_w2_l2_f2_r1_split``), and its load
+``mirror_n_w1_l8_r1x1``.
+
+The output sink is a cascoded nfet mirror of ratio 2 to 1
+(``mirror_n_w2_l1_r2x1_c``): the two-unit branch sinks from the output and the
+one-unit branch is a copy at half the current, whose drain sits at the same
+voltage behind a cascode of the same gate. Both outputs have a fixed source of
+3 uA from one matched pfet mirror (``mirror_p_w4_l2_r6x6_rows2``). Because the
+resistor carries the same current out of X and into XB, the XB sink carries
+3 uA + Ix and the X sink 3 uA - Ix, so half of their difference is Ix and the
+3 uA cancels. The Z output takes the half-size copy of one sink directly and
+the other through a cascoded pfet mirror (``mirror_p_w2_l2_r3x3_c``). Four
+transmission gates (``tgate_n4_p8_l0p15_f4x2``) choose which copy goes
+through the pfet mirror, which sets the sign of the copy, and an inverter of
+two single transistors (``ring_p_w0p5_6x4_fet_w1_l0p5`` and
+``ring_n_w0p8_3x8_fet_w3_l0p5``) makes the gates' second phase from INC. The
+pfet sources at X and XB and the two sinks carry no signal-dependent drain
+voltage into the copy, except the pfet sources, whose drains move with X and
+XB. Each loop is compensated by a MiM capacitor of about 32 fF from its
+high-impedance node to VSS (``mimarray_u4_r1x1``, one capacitor for each
+loop).
+
+The bias comes from IBIAS through ``mirror_n_w1_l8_r4x1`` (the IBIAS diode,
+whose one-unit branch feeds the pfet cascode bias) and
+``mirror_n_w1_l8_r1x1`` (the sinks for the pfet bias and cascode bias). The
+pfet bias diode is ``mirror_p_w2_l2_r2x3``, whose three-unit branch feeds the
+nfet cascode bias diode. The cascode biases are diodes of a lower W/L
+(``mirror_p_w0p5_l8_r1x1`` and ``mirror_n_w1_l8_r1x1`` with both branches
+tied).
 
 Sizing the active resistor
 --------------------------

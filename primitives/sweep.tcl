@@ -33,6 +33,13 @@ set instances {
     mirror_n_w4_l2_r3x2_c     mirror {type n w 4 l 2 ratio {3 2} cascode 1 ring 0.5}
     mirror_n_w1_l8_r1x1_c_rows4 mirror {type n w 1 l 8 ratio {1 1} cascode 1 rows 4 ring 0.5}
     mirror_p_w1_l4_r1x4_rows5 mirror {type p w 1 l 4 ratio {1 4} cascode 0 rows 5 ring 0.5}
+    mirror_n_w1_l8_r4x1       mirror {type n w 1 l 8 ratio {4 1} cascode 0 ring 0.5}
+    mirror_n_w2_l1_r2x1_c     mirror {type n w 2 l 1 ratio {2 1} cascode 1 ring 0.5}
+    mirror_p_w2_l2_r3x3       mirror {type p w 2 l 2 ratio {3 3} cascode 0 ring 0.5}
+    mirror_p_w2_l2_r3x3_c     mirror {type p w 2 l 2 ratio {3 3} cascode 1 ring 0.5}
+    mirror_p_w4_l2_r6x6_rows2 mirror {type p w 4 l 2 ratio {6 6} cascode 0 rows 2 ring 0.5}
+    mirror_p_w0p5_l8_r1x1     mirror {type p w 0.5 l 8 ratio {1 1} cascode 0 ring 0.5}
+    ccpair_n_w1_l2_f2_r1      ccpair {type n w 1 l 2 nf 2 rows 1 ring 0.5}
     actres_w1_l8_f1           actres {w 1 l 8 nf 1 ring 0.5}
     actres_w1_l4_f2           actres {w 1 l 4 nf 2 ring 0.5}
     actres_w2_l8_f2           actres {w 2 l 8 nf 2 ring 0.5}

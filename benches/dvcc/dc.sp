@@ -1,0 +1,101 @@
+DVCC DC testbench
+
+* set operating point
+.param vref=0.9 xref=1.2 vz=0.9 ibias=1u
+
+* device under test with the synapse's resistor, 100 fF on X, XB and Z
+xdvcc y1 y2 xref x xb z inc az ibias vdd 0 dvcc
+vxsense x xr 0
+xr1 xr 0 xb xref sky130_fd_pr__pfet_01v8 w=1 l=8
+xr2 xr 0 xb xref sky130_fd_pr__pfet_01v8 w=1 l=8
+cx x 0 100f
+cxb xb 0 100f
+cz z 0 100f
+
+* sources: Z held at its run level, bias fed from its own rail
+vy1 y1 0 {vref}
+vy2 y2 0 {vref}
+vxref xref 0 {xref}
+vz z 0 {vz}
+vinc inc 0 {vdd}
+vaz az 0 0
+vdd vdd 0 {vdd}
+vbias brail 0 {vdd}
+ibias brail ibias {ibias}
+
+.control
+* zero input: offsets, Z current and supply
+op
+let x_offset_abs_mv = 1000 * abs(v(x) - 1.2)
+let xcm_offset_mv = 1000 * ((v(x) + v(xb)) / 2 - 1.2)
+let z_zero_na = 1e9 * i(vz)
+let z_zero_abs_na = abs(z_zero_na)
+let supply_ua = -1e6 * i(vdd) + 1
+let supply_level = v(vdd)
+set supply_level = $&supply_level
+echo "x_offset_abs_mv = $&x_offset_abs_mv"
+echo "xcm_offset_mv = $&xcm_offset_mv"
+echo "z_zero_na = $&z_zero_na"
+echo "z_zero_abs_na = $&z_zero_abs_na"
+echo "supply_ua = $&supply_ua"
+
+* Z output resistance over 0.7 V to 1.1 V, incremental
+dc vz 0.7 1.1 0.02
+let rout = 1e-6 / abs(deriv(i(vz)))
+let rout_min = vecmin(rout)
+set rout_inc = $&rout_min
+
+* the same, decremental
+alter vinc dc = 0
+dc vz 0.7 1.1 0.02
+let rout = 1e-6 / abs(deriv(i(vz)))
+let rout_min = vecmin(rout)
+set rout_dec = $&rout_min
+
+* Z copy, decremental: Z sinks the X current
+dc vy1 0.7 1.1 0.01
+let centre = 20
+let iz = -i(vz)
+let ix = i(vxsense)
+let outer = abs(vector(41) - centre) gt 1
+let copy = (iz - iz[centre]) / (ix - ix[centre] + 1 - outer)
+let copy_min = vecmin(copy * outer + 1e3 * (1 - outer))
+let copy_max = vecmax(copy * outer - 1e3 * (1 - outer))
+let even = 100 * abs((iz[40] + iz[0]) / 2 - iz[centre]) / abs((iz[40] - iz[0]) / 2)
+set copy_min_dec = $&copy_min
+set copy_max_dec = $&copy_max
+set even_dec = $&even
+
+* tracking and Z copy, incremental: Z sources the X current
+alter vinc dc = $supply_level
+dc vy1 0.7 1.1 0.01
+let centre = 20
+let gx = deriv(v(x))
+let gxb = -deriv(v(xb))
+let x_gain_min = vecmin(gx)
+let x_gain_max = vecmax(gx)
+let xb_gain_min = vecmin(gxb)
+let xb_gain_max = vecmax(gxb)
+echo "x_gain_min = $&x_gain_min"
+echo "x_gain_max = $&x_gain_max"
+echo "xb_gain_min = $&xb_gain_min"
+echo "xb_gain_max = $&xb_gain_max"
+let iz = i(vz)
+let ix = i(vxsense)
+let outer = abs(vector(41) - centre) gt 1
+let copy = (iz - iz[centre]) / (ix - ix[centre] + 1 - outer)
+let copy_min = vecmin(copy * outer + 1e3 * (1 - outer))
+let copy_max = vecmax(copy * outer - 1e3 * (1 - outer))
+let even = 100 * abs((iz[40] + iz[0]) / 2 - iz[centre]) / abs((iz[40] - iz[0]) / 2)
+
+* worse of both directions
+let z_copy_min = min(copy_min, $copy_min_dec)
+let z_copy_max = max(copy_max, $copy_max_dec)
+let z_even_pct = max(even, $even_dec)
+let z_rout_mohm = min($rout_inc, $rout_dec)
+echo "z_copy_min = $&z_copy_min"
+echo "z_copy_max = $&z_copy_max"
+echo "z_even_pct = $&z_even_pct"
+echo "z_rout_mohm = $&z_rout_mohm"
+.endc
+.end

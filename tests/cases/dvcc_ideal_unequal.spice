@@ -1,0 +1,37 @@
+* Ideal DVCC, unequal X and XB
+* Ideal sources model the cell for the bench tests only. They are never part of a signed-off block.
+.subckt dvcc Y1 Y2 XREF X XB Z INC AZ IBIAS VDD VSS
+
+* load Y1
+cy1 Y1 VSS 12f
+ry1 Y1 VSS 1meg
+
+* drive X: gain 1, 0.25/V square term, 3 mV above XREF, one pole at 15.9 MHz
+bxin xin VSS v = 1.0 * v(Y1, Y2) + 0.25 * v(Y1, Y2) * v(Y1, Y2)
+rxq xin xq 10k
+cxq xq VSS 1p
+bxout xout VSS v = v(XREF) + 0.003 + v(xq)
+
+* give X 20 ohm at DC, 10 ohm at high frequency, and sense its current
+rxo1 xout xo1 10
+rxo2 xo1 xo2 10
+cxo xo1 xo2 10n
+vxsense xo2 X 0
+
+* drive XB: gain -0.9, -0.1/V square term, 1 mV below XREF, Q = 1 at 15.9 MHz
+bxbin xbin VSS v = -0.9 * v(Y1, Y2) - 0.1 * v(Y1, Y2) * v(Y1, Y2)
+rxbq xbin xbq1 10k
+lxbq xbq1 xbq2 100u
+cxbq xbq2 VSS 1p
+bxbout xbout VSS v = v(XREF) - 0.001 + v(xbq2)
+rxbo xbout XB 10
+
+* copy X to Z at 1.0 in both directions
+bz VSS Z i = (v(INC) > v(VDD) / 2)
++ ? (i(vxsense) + (0.9 - v(Z)) / 20meg)
++ : (-i(vxsense) + (0.9 - v(Z)) / 20meg)
+
+* load IBIAS and draw the supply
+rbias IBIAS VSS 100k
+isupply VDD VSS 25u
+.ends dvcc

@@ -29,7 +29,7 @@ line of `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make` | builds every primitive instance of `primitives/sweep.tcl` into `build/` as `.mag`, `.gds` and `.spice` |
+| `make` | builds every primitive instance of `primitives/sweep.tcl` into `build/` as `.mag`, `.gds` and `.spice`, and writes the DVCC schematic with the primitives it places to `build/spice/dvcc.spice` |
 | `make pictures` | draws the pictures of the reference instances for the user guide |
 | `make sizes` | sizes the active resistor for `RESISTOR_REQ` (default 120e3 ohm) at tt and writes `cells/dvcc/resistor.tcl` (the user guide's chapter DVCC) |
 | `make check-layout` | checks the rings and dummies of every built instance (the user guide's chapter Layout check) |
@@ -72,8 +72,9 @@ that names it, and no file of that cell is written.
 | `lib/reuprim` | the Tcl package: rules, geometry, painting, netlist writer, generators |
 | `primitives` | the sweep of instances and the batch build |
 | `checks` | the layout check |
-| `cells` | the synapse's sizes and the DVCC's sizing script with the sizes it writes |
+| `cells` | the synapse's sizes, the DVCC's schematic and its sizing script with the sizes it writes |
 | `benches/primitives` | ngspice testbenches of the primitives |
+| `benches/dvcc` | ngspice testbenches of the DVCC (DC and AC) |
 | `measure` | Python measurement of ngspice raw files (`python3 -m measure`) |
 | `signoff` | sign-off configurations, the locked limits and the pending list |
 | `tests` | pytest, with inputs in `tests/cases` and planted faults in `tests/faults` |
