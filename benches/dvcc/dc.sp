@@ -13,10 +13,11 @@ cxb xb 0 100f
 cz z 0 100f
 
 * sources: Z held at its run level, bias fed from its own rail
-vy1 y1 0 {vref}
+vy1 y1 ramp {vref}
+vsweep ramp 0 pwl(0 0 1u -0.21 1.75u -0.21 12.25u 0.21 13u 0)
 vy2 y2 0 {vref}
 vxref xref 0 {xref}
-vz z 0 {vz}
+vz z 0 pwl(0 {vz} 13u {vz} 14u 0.68 14.5u 0.68 25.5u 1.12)
 vinc inc 0 {vdd}
 vaz az 0 0
 vdd vdd 0 {vdd}
@@ -39,39 +40,41 @@ echo "z_zero_na = $&z_zero_na"
 echo "z_zero_abs_na = $&z_zero_abs_na"
 echo "supply_ua = $&supply_ua"
 
-* Z output resistance over 0.7 V to 1.1 V, incremental
-dc vz 0.7 1.1 0.02
-let rout = 1e-6 / abs(deriv(i(vz)))
-let rout_min = vecmin(rout)
-set rout_inc = $&rout_min
+* Slow ramps in place of DC sweeps, because a DC sweep of the loops falls back
+* to gmin stepping at every point in signoff's HSPICE-compatible mode (five
+* minutes a run).  Y1 passes 0.7 V to 1.1 V at 10 mV per 0.25 us from 2 us to
+* 12 us, then Z passes 0.7 V to 1.1 V at 20 mV per 0.5 us from 15 us to 25 us.
+* Each ramp starts a step early, so that the constant 4 nA that a 100 fF node
+* draws on it has settled at the first point, and the differences below cancel
+* it.
 
-* the same, decremental
+* decremental: Z sinks the X current
 alter vinc dc = 0
-dc vz 0.7 1.1 0.02
-let rout = 1e-6 / abs(deriv(i(vz)))
-let rout_min = vecmin(rout)
-set rout_dec = $&rout_min
-
-* Z copy, decremental: Z sinks the X current
-dc vy1 0.7 1.1 0.01
+tran 0.25u 25.5u 0 0.05u
+linearize
 let centre = 20
-let iz = -i(vz)
-let ix = i(vxsense)
+let iz = -i(vz)[8,48]
+let ix = i(vxsense)[8,48]
 let outer = abs(vector(41) - centre) gt 1
 let copy = (iz - iz[centre]) / (ix - ix[centre] + 1 - outer)
 let copy_min = vecmin(copy * outer + 1e3 * (1 - outer))
 let copy_max = vecmax(copy * outer - 1e3 * (1 - outer))
 let even = 100 * abs((iz[40] + iz[0]) / 2 - iz[centre]) / abs((iz[40] - iz[0]) / 2)
+let slope = (i(vz)[61,100] - i(vz)[60,99]) / (v(z)[61,100] - v(z)[60,99])
+let rout_min = 1e-6 / vecmax(abs(slope))
 set copy_min_dec = $&copy_min
 set copy_max_dec = $&copy_max
 set even_dec = $&even
+set rout_dec = $&rout_min
 
-* tracking and Z copy, incremental: Z sources the X current
+* incremental: Z sources the X current
 alter vinc dc = $supply_level
-dc vy1 0.7 1.1 0.01
+tran 0.25u 25.5u 0 0.05u
+linearize
 let centre = 20
-let gx = deriv(v(x))
-let gxb = -deriv(v(xb))
+let step = v(y1)[9,48] - v(y1)[8,47]
+let gx = (v(x)[9,48] - v(x)[8,47]) / step
+let gxb = -(v(xb)[9,48] - v(xb)[8,47]) / step
 let x_gain_min = vecmin(gx)
 let x_gain_max = vecmax(gx)
 let xb_gain_min = vecmin(gxb)
@@ -80,19 +83,21 @@ echo "x_gain_min = $&x_gain_min"
 echo "x_gain_max = $&x_gain_max"
 echo "xb_gain_min = $&xb_gain_min"
 echo "xb_gain_max = $&xb_gain_max"
-let iz = i(vz)
-let ix = i(vxsense)
+let iz = i(vz)[8,48]
+let ix = i(vxsense)[8,48]
 let outer = abs(vector(41) - centre) gt 1
 let copy = (iz - iz[centre]) / (ix - ix[centre] + 1 - outer)
 let copy_min = vecmin(copy * outer + 1e3 * (1 - outer))
 let copy_max = vecmax(copy * outer - 1e3 * (1 - outer))
 let even = 100 * abs((iz[40] + iz[0]) / 2 - iz[centre]) / abs((iz[40] - iz[0]) / 2)
+let slope = (i(vz)[61,100] - i(vz)[60,99]) / (v(z)[61,100] - v(z)[60,99])
+let rout_min = 1e-6 / vecmax(abs(slope))
 
 * worse of both directions
 let z_copy_min = min(copy_min, $copy_min_dec)
 let z_copy_max = max(copy_max, $copy_max_dec)
 let z_even_pct = max(even, $even_dec)
-let z_rout_mohm = min($rout_inc, $rout_dec)
+let z_rout_mohm = min(rout_min, $rout_dec)
 echo "z_copy_min = $&z_copy_min"
 echo "z_copy_max = $&z_copy_max"
 echo "z_even_pct = $&z_even_pct"
