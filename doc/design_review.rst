@@ -249,6 +249,44 @@ block is built.
        0.21 mV of VREF at the release at ss, -40 C, 1.62 V after a move of
        1 us. The transmission gate primitive's ``tgate_on_resistance`` row reads at
        most 22.0 kohm on the extracted reference gate.
+   * - 22
+     - A lag of X - XB behind IN at 10 MHz shifts the memory lobe against
+       the capacitive one. With one pole at 10 MHz the 10 MHz lobe reversed
+       from x = 0.005, and a minimum Y1 switch made it fail at any x.
+     - Serious
+     - The lobe condition reads x < 0.010 less the lag at 10 MHz, the Y1
+       switch's pole stays above 150 MHz at ss, -40 C, 1.62 V, and the DVCC's
+       bandwidth is a row with a floor of 10 MHz and a stretch row of 25 MHz.
+     - The DVCC's ``x_bandwidth`` and peaking rows in ``signoff run
+       signoff/dvcc.toml`` on the schematic (DVCC chapter, Figures). The
+       first schematic reaches only 1.6 MHz at tt and stands in
+       ``signoff/pending``. The synapse's lobe row comes with the synapse
+       release.
+   * - 24
+     - DC current that the signal rectifies is invisible to the offset
+       sampler. X and XB gains of 1.03 and 0.97 rectified 16 nA to 28 nA
+       through the antiphase resistor, and a Z copy ratio that runs from
+       0.97 to 1.03 across the swing added 20 nA.
+     - Serious
+     - DVCC rows for the even-order Z current at 0.2 V over the peak Z
+       current (1%, stretch 0.2%) and for the sigma of the common mode of X
+       and XB (8 mV, stretch 3 mV). The XB loop of the DVCC takes X as its
+       input at the same common mode as its feedback, so XB mirrors X about
+       XREF whatever the X loop's own gain error is.
+     - The DVCC's ``z_even_order`` and ``x_common_mode_offset_sigma`` rows in
+       ``signoff run signoff/dvcc.toml`` on the schematic (DVCC chapter,
+       Figures). The even-order row misses on the first schematic and
+       stands in ``signoff/pending``.
+   * - 27
+     - At ss, -40 C an NMOS input at 0.7 V and 0.5 uA leaves its source
+       27 mV to 80 mV above VSS, so the Y pair's tail is barely saturated.
+     - Minor
+     - None in the plan beyond naming the point. X tracking is measured at
+       the full 0.2 V peak there.
+     - The DVCC's ``x_gain_min`` row at ``ss_cap_high``, -40 C, 1.62 V in
+       ``signoff run signoff/dvcc.toml`` on the schematic (DVCC chapter,
+       Figures). The row misses at every point on the first schematic, so
+       the tail's headroom is not yet what limits it.
 
 Cases filed after the second review
 -----------------------------------

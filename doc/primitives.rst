@@ -485,11 +485,13 @@ type around its transistor and finds the transistor's body on ``B``.
 The sweep
 ---------
 
-``primitives/sweep.tcl`` lists the 51 instances that ``make`` builds and
-``signoff/primitives.toml`` signs off: 18 pairs (three of them with split
-sources, in the sizes that the DVCC will use), 11 mirrors, 7 resistors, 5
-transmission gates, 6 MiM arrays and 4 rings (each around one transistor),
-the reference instances among them. Four of them are folded, each into the
+``primitives/sweep.tcl`` lists the 58 instances that ``make`` builds and
+``signoff/primitives.toml`` signs off: 19 pairs (three of them with split
+sources), 17 mirrors, 7 resistors, 5 transmission gates, 6 MiM arrays and 4
+rings (each around one transistor), the reference instances among them. The
+DVCC places 15 of them (the DVCC chapter lists which), and seven were added
+to the sweep for it. Five are folded: the DVCC's output source
+``mirror_p_w4_l2_r6x6_rows2`` into two rows, and the four below, each into the
 rows that bring its outline nearest square among those that keep the centroid
 and pass drc:
 
