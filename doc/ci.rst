@@ -53,3 +53,17 @@ guard-ring gap, which rebuilds the instances and runs the layout check in a
 copy of the project, take the rest. The study's sets other than the smoke run
 are not part of CI. Its mismatch set runs outside CI
 with ``make study-mismatch``.
+
+The DVCC
+--------
+
+``signoff run signoff/dvcc.toml`` runs the DC and AC benches of the DVCC
+schematic at the 45 points and the DC bench again in 40 mismatch samples at
+tt, 130 ngspice runs in all. On commit 1775043 it took 264 s on 8 cores and
+34 CPU-minutes (``/usr/bin/time signoff run signoff/dvcc.toml``), about 15 s
+for a DC run and 20 s for an AC run, most of it in the operating point. On two
+cores that is about 17 minutes of wall time, which keeps the whole of CI
+near 40 of its 100 CPU-minutes. A DC sweep in place of the DC bench's slow
+ramps fell back to gmin stepping at every point in signoff's
+HSPICE-compatible mode and took up to five minutes a run, which would have
+put CI over its budget.

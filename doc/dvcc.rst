@@ -109,6 +109,105 @@ nfet cascode bias diode. The cascode biases are diodes of a lower W/L
 (``mirror_p_w0p5_l8_r1x1`` and ``mirror_n_w1_l8_r1x1`` with both branches
 tied).
 
+Testbenches
+-----------
+
+``benches/dvcc/dc.sp`` and ``benches/dvcc/ac.sp`` load X and XB with the
+synapse's resistor (two pfet_01v8 W=1 L=8, gates on VSS, n-well on XREF) and
+put 100 fF on X, XB and Z. Y2 is at 0.9 V, XREF at 1.2 V and Z is held by a
+source at 0.9 V. The DC bench reads the offsets, the Z current and the supply
+at zero input from an operating point. It reads tracking and the Z copy from a
+slow ramp of Y1 from 0.7 V to 1.1 V (40 mV/us), and the Z output resistance
+from a ramp of Z from 0.7 V to 1.1 V, once in each direction, because a DC
+sweep of the loops fell back to gmin stepping at every point in signoff's
+HSPICE-compatible mode and took five minutes a run. A slope is the difference
+of neighbouring points 10 mV apart. The Z copy ratio is the change of Iz over
+the change of Ix from zero input, for every point at least 20 mV from it. The
+AC bench reads the -3 dB frequency and peaking of X and XB over Y1 from 1 kHz
+to 1 GHz, the capacitance into Y1 at 1 MHz, and the X output impedance at
+1 MHz from a test current into X. ``tests/test_dvcc_benches.py`` runs both
+benches on behavioural cells with known gains, offsets, square terms, poles,
+copy ratios, output resistances and input capacitance, and holds every
+figure to its hand value, with the two Z directions in both orders.
+
+Figures
+-------
+
+The figures below are from ``signoff run signoff/dvcc.toml`` on commit
+1775043, on the schematic at the 45 points and in 40 mismatch samples at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst on the schematic
+     - Point
+   * - ``x_offset_systematic``
+     - at most 1 mV
+     - 0.71 mV, met
+     - sf_cap_high, -40 C, 1.98 V
+   * - ``x_peaking``
+     - at most 2 dB
+     - 0.51 dB, met
+     - sf_cap_high, -40 C, 1.62 V
+   * - ``y1_input_capacitance``
+     - at most 20 fF
+     - 18.8 fF, met
+     - ff_cap_low, -40 C, 1.62 V
+   * - ``z_zero_sigma``
+     - at most 200 nA
+     - 124 nA, met (stretch 50 nA missed)
+     - tt, 40 samples
+   * - ``x_common_mode_offset_sigma``
+     - at most 8 mV
+     - 7.1 mV, met (stretch 3 mV missed)
+     - tt, 40 samples
+   * - ``supply_current``
+     - at most 20 uA
+     - 15.5 uA, met (stretch 8 uA missed)
+     - sf_cap_high, 125 C, 1.98 V
+   * - ``x_bandwidth``
+     - at least 10 MHz
+     - 1.13 MHz, missed
+     - ff_cap_low, 125 C, 1.98 V
+   * - ``xb_peaking``
+     - at most 2 dB
+     - 8.0 dB, missed at 30 points
+     - sf_cap_high, -40 C, 1.62 V
+   * - ``x_output_impedance``
+     - at most 10 kohm
+     - 72 kohm, missed
+     - sf_cap_high, -40 C, 1.98 V
+   * - ``z_zero_systematic``
+     - at most 30 nA
+     - 41.3 nA, missed at 3 points
+     - sf_cap_high, -40 C, 1.62 V
+   * - tracking, Z copy, Z output resistance, even-order Z current
+     - see the rows
+     - missed: the schematic oscillates on the ramp
+     - every point
+
+The schematic oscillates on the slow Y1 ramp at every point, with X swinging
+by up to 1.2 V near Y1 = 0.7 V, so the tracking, Z copy, output resistance and
+even-order figures of the DC bench read the oscillation. A DC sweep of the
+same schematic at tt, 27 C, 1.8 V (the DC bench of commit 8f663b1, run by
+hand) gave X tracking of 0.37 to 0.98, a Z copy of 0.967 to 0.982, an
+even-order Z current of 7.0% and a Z output resistance of 11.6 Mohm. The X
+tracking falls off beyond about 0.1 V because each Krummenacher-Joehl pair
+has steered its tails by then (its degeneration turns off with the input that
+falls), so the loop gain is gone at the ends of the swing.
+
+What is not built yet
+---------------------
+
+The schematic misses the rows above, and they stand in ``signoff/pending``
+with these figures. A wider transconductor (a degeneration that does not turn
+off, at the same common mode in the Y and feedback pairs), more
+transconductance for the bandwidth, and compensation of both loops together
+are the next steps. The layout, the offset sampler and its bench
+(``dvcc_az``) are not built. AZ is not connected.
+
 Sizing the active resistor
 --------------------------
 
