@@ -61,9 +61,11 @@ The DVCC
 schematic at the 45 points and the DC bench again in 40 mismatch samples at
 tt, 130 ngspice runs in all. On commit 1775043 it took 264 s on 8 cores and
 34 CPU-minutes (``/usr/bin/time signoff run signoff/dvcc.toml``), about 15 s
-for a DC run and 20 s for an AC run, most of it in the operating point. On two
-cores that is about 17 minutes of wall time, which keeps the whole of CI
-near 40 of its 100 CPU-minutes. A DC sweep in place of the DC bench's slow
+for a DC run and 20 s for an AC run, most of it in the operating point. The
+whole of CI on a clean clone of commit 9dc241e
+(``HOME=$(mktemp -d) /usr/bin/time bash .ci/run``, 8 cores) took 461 s and
+38 CPU-minutes, 38% of the budget. A run held to two cores was not measured
+for this commit. Its CPU time projects to about 20 minutes of wall time. A DC sweep in place of the DC bench's slow
 ramps fell back to gmin stepping at every point in signoff's
 HSPICE-compatible mode and took up to five minutes a run, which would have
 put CI over its budget.
