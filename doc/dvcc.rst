@@ -76,8 +76,11 @@ Each transconductor is a split-source nfet pair
 (``mirror_n_w1_l8_r1x1``) and a Krummenacher-Joehl degeneration between the
 sources, two nfet in series whose gates are the pair's own inputs
 (``ccpair_n_w1_l2_f2_r1``). The gates of the degeneration follow the input
-common mode, so the Y pair at 0.9 V and the feedback pair at 1.2 V keep nearly
-the same transconductance. The folded cascode's sources are
+common mode. Even so, the Y pair at 0.9 V and the feedback pair at 1.2 V
+differed by about 4% in transconductance in a run of the two transconductors
+alone at tt, 27 C (made while designing, not kept in the project), mostly from
+their different drain-source voltages, and that difference is a gain error of
+X. The folded cascode's sources are
 ``mirror_p_w2_l2_r3x3``, its cascodes a split pfet pair with both gates on the
 cascode bias (``ccpair_p_w2_l2_f2_r1_split``), and its load
 ``mirror_n_w1_l8_r1x1``.

@@ -164,16 +164,6 @@ def test_every_printed_figure_has_a_hand_value(benches, deck, names):
     assert set(figures) == set(names)
 
 
-@pytest.mark.parametrize("name, hand", IDEAL_DC.items())
-def test_dc_figure_matches_hand_value(benches, name, hand):
-    check(benches, "dvcc_ideal", "dc", name, hand)
-
-
-@pytest.mark.parametrize("name, hand", IDEAL_AC.items())
-def test_ac_figure_matches_hand_value(benches, name, hand):
-    check(benches, "dvcc_ideal", "ac", name, hand)
-
-
 # Swap the Z values of the two directions: the worst must not move
 @pytest.mark.parametrize("name", ["z_copy_min", "z_copy_max", "z_even_pct", "z_rout_mohm"])
 def test_worst_direction_is_found_in_either_order(benches, name):
@@ -195,14 +185,19 @@ UNEQUAL_AC = {
 }
 
 
-@pytest.mark.parametrize("name, hand", UNEQUAL_DC.items())
-def test_unequal_outputs_read_from_their_own_node(benches, name, hand):
-    check(benches, "dvcc_ideal_unequal", "dc", name, hand)
+# Ideal cell, then unequal X and XB outputs read from their own node
+HAND_VALUES = (
+    [("dvcc_ideal", "dc", name, hand) for name, hand in IDEAL_DC.items()]
+    + [("dvcc_ideal", "ac", name, hand) for name, hand in IDEAL_AC.items()]
+    + [("dvcc_ideal_unequal", "dc", name, hand) for name, hand in UNEQUAL_DC.items()]
+    + [("dvcc_ideal_unequal", "ac", name, hand) for name, hand in UNEQUAL_AC.items()]
+)
 
 
-@pytest.mark.parametrize("name, hand", UNEQUAL_AC.items())
-def test_one_pole_and_second_order_outputs(benches, name, hand):
-    check(benches, "dvcc_ideal_unequal", "ac", name, hand)
+@pytest.mark.parametrize("case, deck, name, hand", HAND_VALUES,
+                         ids=[f"{case}-{deck}-{name}" for case, deck, name, _ in HAND_VALUES])
+def test_figure_matches_hand_value(benches, case, deck, name, hand):
+    check(benches, case, deck, name, hand)
 
 
 def test_one_pole_output_has_no_peaking(benches):
