@@ -22,9 +22,10 @@ primitives:
 	@$(MAGIC) primitives/build.tcl 2>&1 | tee build/primitives.log | grep --line-buffered '^build:' \
 	    || { tail -n 20 build/primitives.log; exit 1; }
 
-# DVCC schematic with the reference netlists of the primitives it places
+# DVCC schematic with the reference netlists of the primitives it places;
+# a kit device written with its sizes (the hold capacitor) needs none
 dvcc: primitives
-	@cells=$$(awk 'tolower($$1) ~ /^x/ {print $$NF}' cells/dvcc/dvcc.spice | grep -v '^dvcc_' | sort -u); \
+	@cells=$$(awk 'tolower($$1) ~ /^x/ && $$NF !~ /=/ {print $$NF}' cells/dvcc/dvcc.spice | grep -v '^dvcc_' | sort -u); \
 	for cell in $$cells; do \
 	    [ -f build/spice/$$cell.spice ] || { echo "dvcc: no primitive $$cell in build/spice"; exit 1; }; \
 	done; \

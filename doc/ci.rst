@@ -57,15 +57,19 @@ with ``make study-mismatch``.
 The DVCC
 --------
 
-``signoff run signoff/dvcc.toml`` runs the DC and AC benches of the DVCC
-schematic at the 45 points and the DC bench again in 40 mismatch samples at
-tt, 130 ngspice runs in all. On commit 1775043 it took 264 s on 8 cores and
-34 CPU-minutes (``/usr/bin/time signoff run signoff/dvcc.toml``), about 15 s
-for a DC run and 20 s for an AC run, most of it in the operating point. The
-whole of CI on a clean clone of commit 9dc241e
-(``HOME=$(mktemp -d) /usr/bin/time bash .ci/run``, 8 cores) took 461 s and
-38 CPU-minutes, 38% of the budget. A run held to two cores was not measured
-for this commit. Its CPU time projects to about 20 minutes of wall time. A DC sweep in place of the DC bench's slow
+``signoff run signoff/dvcc.toml`` runs the DC, AC and sampling benches of
+the DVCC schematic at the 45 points, the DC and sampling benches in 40
+mismatch samples at tt, and the sampling bench again at the 45 points under
+the planted fault, 260 ngspice runs in all. On the commit that added the
+offset sampler it took 12.7 minutes on 8 cores and 94 CPU-minutes
+(``/usr/bin/time signoff run signoff/dvcc.toml``). Run one at a time, a DC
+run took about 35 s, an AC run 12 s and a sampling run 15 s, which adds up
+to about 70 CPU-minutes, so a loaded machine costs about a third more. The
+DC bench skips its ramps in mismatch samples, because no mismatch row reads
+them, and a mismatch sample takes a few seconds. Its second instance,
+``dvcc_core``, stays powered during the ramps, because with its supply off
+the ramps took twice as long. A run held to two cores was not measured.
+A DC sweep in place of the DC bench's slow
 ramps fell back to gmin stepping at every point in signoff's
 HSPICE-compatible mode and took up to five minutes a run, which would have
 put CI over its budget.

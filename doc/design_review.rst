@@ -259,8 +259,8 @@ block is built.
        bandwidth is a row with a floor of 10 MHz and a stretch row of 25 MHz.
      - The DVCC's ``x_bandwidth`` and peaking rows in ``signoff run
        signoff/dvcc.toml`` on the schematic (DVCC chapter, Figures). The
-       first schematic reaches only 1.6 MHz at tt and stands in
-       ``signoff/pending``. The synapse's lobe row comes with the synapse
+       schematic reaches 3.64 MHz at worst (ss_cap_high, 125 C, 1.62 V) and
+       18.4 MHz at best, and the row stands in ``signoff/pending``. The synapse's lobe row comes with the synapse
        release.
    * - 24
      - DC current that the signal rectifies is invisible to the offset
@@ -270,13 +270,33 @@ block is built.
      - Serious
      - DVCC rows for the even-order Z current at 0.2 V over the peak Z
        current (1%, stretch 0.2%) and for the sigma of the common mode of X
-       and XB (8 mV, stretch 3 mV). The XB loop of the DVCC takes X as its
-       input at the same common mode as its feedback, so XB mirrors X about
-       XREF whatever the X loop's own gain error is.
+       and XB (8 mV, stretch 3 mV). The DVCC's first schematic drove its XB
+       loop from X, so that XB mirrored X about XREF, but the two loops then
+       oscillated together through the resistor, and the XB loop now takes
+       Y2 - Y1.
      - The DVCC's ``z_even_order`` and ``x_common_mode_offset_sigma`` rows in
        ``signoff run signoff/dvcc.toml`` on the schematic (DVCC chapter,
-       Figures). The even-order row misses on the first schematic and
-       stands in ``signoff/pending``.
+       Figures). On the schematic with the offset sampler, the DC budget
+       into the integrating node after sampling reads: residual at most
+       2.16 nA, drift over 10 us at most 0.089 nA, rectified current (the
+       even-order row) 0.85% to 4.44% of the peak Z current, and leakage of
+       the integrating node and multiplier gate not yet measured (synapse
+       release). The even-order and common-mode rows miss (9.44 mV) and
+       stand in ``signoff/pending``.
+   * - 25
+     - A reset on every INC change clears the state and may release at any
+       phase.
+     - Serious
+     - An INC change keeps the state. Z is steered away at a PEAK edge, the
+       DVCC samples its Z error for the new direction and Z returns at a
+       later PEAK edge. The sampler sits after the DVCC's direction
+       switches, so each direction is sampled on its own.
+     - The DVCC's sampling bench (``benches/dvcc/az.sp``) samples with INC
+       high, then changes INC and samples again for 2 us from the first
+       direction's hold level, and holds ``z_residual`` and
+       ``z_residual_drift`` after the change at the 45 points (DVCC chapter,
+       Figures). The synapse's bench case with INC toggled in operation
+       comes with the synapse release.
    * - 27
      - At ss, -40 C an NMOS input at 0.7 V and 0.5 uA leaves its source
        27 mV to 80 mV above VSS, so the Y pair's tail is barely saturated.
@@ -285,8 +305,9 @@ block is built.
        the full 0.2 V peak there.
      - The DVCC's ``x_gain_min`` row at ``ss_cap_high``, -40 C, 1.62 V in
        ``signoff run signoff/dvcc.toml`` on the schematic (DVCC chapter,
-       Figures). The row misses at every point on the first schematic, so
-       the tail's headroom is not yet what limits it.
+       Figures). The row misses at 44 of the 45 points, at worst at
+       fs_cap_low, 125 C, 1.62 V, where the class-A sink runs out rather than
+       the tail's headroom.
 
 Cases filed after the second review
 -----------------------------------

@@ -20,6 +20,9 @@ RUNS = [
     ("dvcc_ideal_swapped", "dc"),
     ("dvcc_open_x", "dc"), ("dvcc_open_x", "ac"),
     ("dvcc_garbled", "dc"),
+    ("dvcc_sampler", "az"), ("dvcc_sampler_reversed", "az"),
+    ("dvcc_ideal", "az"), ("dvcc_garbled", "az"),
+    ("dvcc_ideal", "dc_mismatch"),
 ]
 
 # Ideal cell values, as in tests/cases/dvcc_ideal*.spice
@@ -75,11 +78,14 @@ def parse_figures(text):
     return figures
 
 
+# A deck name with _mismatch runs that deck as a mismatch sample
 def run_bench(folder, case, deck):
-    body = (ROOT / "benches" / "dvcc" / f"{deck}.sp").read_text().splitlines()[1:]
+    name, _, mismatch = deck.partition("_")
+    body = (ROOT / "benches" / "dvcc" / f"{name}.sp").read_text().splitlines()[1:]
     text = "\n".join([
         f"DVCC {deck} bench on {case}",
         f".lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt",
+        f".param MC_MM_SWITCH={1 if mismatch else 0}",
         ".param vdd=1.8",
         f".include {CASES / (case + '.spice')}",
         *body,
@@ -244,3 +250,87 @@ def test_garbled_netlist_prints_no_figure(benches):
     print(f"garbled: exit {code}, {figures}")
     assert code != 0
     assert not [value for value in figures.values() if value is not None]
+
+
+# Ideal sampler, as in tests/cases/dvcc_sampler.spice: it cancels its error
+# while AZ is high, then leaves its injection and the drift of its hold node.
+# AZ crosses half the supply 0.5 ns into its 1 ns fall, so the hold node has
+# leaked for 0.9995 us at the first reading and 10 us more at the second.
+SAMPLER_GM = {"inc": 10e-6, "dec": 20e-6}
+SAMPLER_INJECTION_NA = {"inc": 1.0, "dec": -2.0}
+SAMPLER_LEAK = 20e-12
+SAMPLER_HOLD = 1.8e-12
+SAMPLER_EARLY = 0.9995e-6
+SAMPLER_LATE = 10e-6
+
+
+def sampler_residual_na(direction):
+    hold_step = SAMPLER_LEAK * SAMPLER_EARLY / SAMPLER_HOLD
+    return SAMPLER_INJECTION_NA[direction] - 1e9 * SAMPLER_GM[direction] * hold_step
+
+
+def sampler_drift_na(direction):
+    return 1e9 * SAMPLER_GM[direction] * SAMPLER_LEAK * SAMPLER_LATE / SAMPLER_HOLD
+
+
+IDEAL_AZ = {
+    "z_residual_inc_na": sampler_residual_na("inc"),
+    "z_residual_dec_na": sampler_residual_na("dec"),
+    "z_residual_abs_na": max(abs(sampler_residual_na(direction)) for direction in SAMPLER_GM),
+    "z_drift_abs_na": max(sampler_drift_na(direction) for direction in SAMPLER_GM),
+    "z_hold_step_uv": 1e6 * SAMPLER_LEAK * SAMPLER_EARLY / SAMPLER_HOLD,
+    "z_hold_drift_uv": 1e6 * SAMPLER_LEAK * SAMPLER_LATE / SAMPLER_HOLD,
+    "z_sample_level_v": 0.85,
+}
+
+
+def test_sampler_bench_prints_every_figure(benches):
+    figures = figures_of(benches, "dvcc_sampler", "az")
+    print(f"az prints {sorted(figures)}")
+    assert set(figures) == set(IDEAL_AZ)
+
+
+@pytest.mark.parametrize("name, hand", IDEAL_AZ.items())
+def test_sampler_figure_matches_hand_value(benches, name, hand):
+    check(benches, "dvcc_sampler", "az", name, hand)
+
+
+# Swap the directions' transconductance, error and injection: the worse
+# residual and drift come from the other direction and must not change
+@pytest.mark.parametrize("name", ["z_residual_abs_na", "z_drift_abs_na"])
+def test_sampler_worse_direction_is_found_in_either_order(benches, name):
+    check(benches, "dvcc_sampler_reversed", "az", name, IDEAL_AZ[name])
+
+
+def test_sampler_residual_keeps_its_sign(benches):
+    figures = figures_of(benches, "dvcc_sampler", "az")
+    assert figures["z_residual_inc_na"] > 0 > figures["z_residual_dec_na"]
+    assert figures["z_residual_abs_na"] == pytest.approx(-figures["z_residual_dec_na"], rel=1e-6)
+
+
+def test_cell_without_sampler_voids_the_sampler_figures(benches):
+    code, output, figures = benches["dvcc_ideal", "az"]
+    print(f"no sampler: exit {code}, {figures}")
+    assert "no such vector" in output
+    assert figures.get("z_hold_step_uv") is None
+    assert figures.get("z_sample_level_v") is None
+
+
+def test_garbled_netlist_prints_no_sampler_figure(benches):
+    code, output, figures = benches["dvcc_garbled", "az"]
+    print(f"garbled: exit {code}, {figures}")
+    assert code != 0
+    assert not [value for value in figures.values() if value is not None]
+
+
+# No mismatch row reads the ramps, so a mismatch sample prints the operating
+# point's figures only
+MISMATCH_DC = ["x_offset_abs_mv", "xcm_offset_mv", "z_zero_na", "z_zero_abs_na", "supply_ua"]
+
+
+def test_mismatch_sample_prints_the_operating_point_only(benches):
+    figures = figures_of(benches, "dvcc_ideal", "dc_mismatch")
+    print(f"mismatch sample prints {sorted(figures)}")
+    assert sorted(figures) == sorted(MISMATCH_DC)
+    for name in MISMATCH_DC:
+        assert figures[name] == pytest.approx(IDEAL_DC[name], rel=REL)

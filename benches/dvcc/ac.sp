@@ -11,13 +11,14 @@ cx x 0 100f
 cxb xb 0 100f
 cz z 0 100f
 
-* sources: Y1 carries the signal, X takes a test current for its impedance
+* sources: Y1 carries the signal, X takes a test current for its impedance,
+* and AZ is asserted so that the sampler's hold node has a level
 vy1 y1 0 dc {vref} ac 1
 vy2 y2 0 {vref}
 vxref xref 0 {xref}
 vz z 0 {vz}
 vinc inc 0 {vdd}
-vaz az 0 0
+vaz az 0 {vdd}
 vdd vdd 0 {vdd}
 vbias brail 0 {vdd}
 ibias brail ibias {ibias}

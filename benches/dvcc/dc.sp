@@ -12,24 +12,38 @@ cx x 0 100f
 cxb xb 0 100f
 cz z 0 100f
 
+* the DVCC without its sampler, for the Z error that the sampler must remove
+xcore y1 y2 xref xc xbc zc inc ibiasc vbpc vcpc vddc 0 dvcc_core
+xrc1 xc 0 xbc xref sky130_fd_pr__pfet_01v8 w=1 l=8
+xrc2 xc 0 xbc xref sky130_fd_pr__pfet_01v8 w=1 l=8
+cxc xc 0 100f
+cxbc xbc 0 100f
+vzc zc 0 {vz}
+vddc vddc 0 {vdd}
+vbiasc brailc 0 {vdd}
+ibiasc brailc ibiasc {ibias}
+
+* mismatch flag: no mismatch row reads the ramps, so mismatch samples skip them
+bmismatch mismatch 0 v = {MC_MM_SWITCH}
+
 * sources: Z held at its run level, bias fed from its own rail
 vy1 y1 ramp {vref}
-vsweep ramp 0 pwl(0 0 1u -0.21 1.75u -0.21 12.25u 0.21 13u 0)
+vsweep ramp 0 pwl(0 0 0.6u 0 1.4u -0.21 1.75u -0.21 12.25u 0.21 13u 0)
 vy2 y2 0 {vref}
 vxref xref 0 {xref}
 vz z 0 pwl(0 {vz} 13u {vz} 14u 0.68 14.5u 0.68 25.5u 1.12)
 vinc inc 0 {vdd}
-vaz az 0 0
+vaz az 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0)
 vdd vdd 0 {vdd}
 vbias brail 0 {vdd}
 ibias brail ibias {ibias}
 
 .control
-* zero input: offsets, Z current and supply
+* zero input, sampling: offsets, supply, and the Z error without the sampler
 op
 let x_offset_abs_mv = 1000 * abs(v(x) - 1.2)
 let xcm_offset_mv = 1000 * ((v(x) + v(xb)) / 2 - 1.2)
-let z_zero_na = 1e9 * i(vz)
+let z_zero_na = 1e9 * i(vzc)
 let z_zero_abs_na = abs(z_zero_na)
 let supply_ua = -1e6 * i(vdd) + 1
 let supply_level = v(vdd)
@@ -40,6 +54,9 @@ echo "z_zero_na = $&z_zero_na"
 echo "z_zero_abs_na = $&z_zero_abs_na"
 echo "supply_ua = $&supply_ua"
 
+if v(mismatch) < 0.5
+
+* Each ramp follows an offset sampling phase, which ends at 0.5 us.
 * Slow ramps in place of DC sweeps, because a DC sweep of the loops falls back
 * to gmin stepping at every point in signoff's HSPICE-compatible mode (five
 * minutes a run).  Y1 passes 0.7 V to 1.1 V at 10 mV per 0.25 us from 2 us to
@@ -102,5 +119,6 @@ echo "z_copy_min = $&z_copy_min"
 echo "z_copy_max = $&z_copy_max"
 echo "z_even_pct = $&z_even_pct"
 echo "z_rout_mohm = $&z_rout_mohm"
+end
 .endc
 .end

@@ -37,3 +37,10 @@ izoffset Z VSS 3n
 rbias IBIAS VSS 100k
 isupply VDD VSS 25u
 .ends dvcc
+
+* the same cell as the DVCC without its sampler, AZ low
+.subckt dvcc_core Y1 Y2 XREF X XB ZI INC IBIAS VBP VCP VDD VSS
+xcell Y1 Y2 XREF X XB ZI INC VSS IBIAS VDD VSS dvcc
+rvbp VBP VSS 1meg
+rvcp VCP VSS 1meg
+.ends dvcc_core

@@ -12,8 +12,10 @@ Release 0.1 (tag `v0.1`) contains all six primitives (tap guard ring,
 common-centroid differential pair, ratioed mirror, two-PMOS active resistor,
 transmission gate and MiM capacitor array) and a sweep of 48 instances, signed
 off by `signoff run signoff/primitives.toml --release`. Its notes are in
-`doc/releases.rst`. The DVCC (release 0.2) and the synapse (release 0.3) are
-not built yet, and what is still open is listed in `signoff/pending`.
+`doc/releases.rst`. The DVCC of release 0.2 exists as a schematic with its
+offset sampler (`cells/dvcc/dvcc.spice`), without a layout, and the synapse
+(release 0.3) is not built yet. What is still open is listed in
+`signoff/pending`.
 
 ## What you need
 
@@ -74,7 +76,7 @@ that names it, and no file of that cell is written.
 | `checks` | the layout check |
 | `cells` | the synapse's sizes, the DVCC's schematic and its sizing script with the sizes it writes |
 | `benches/primitives` | ngspice testbenches of the primitives |
-| `benches/dvcc` | ngspice testbenches of the DVCC (DC and AC) |
+| `benches/dvcc` | ngspice testbenches of the DVCC (DC, AC and offset sampling) |
 | `measure` | Python measurement of ngspice raw files (`python3 -m measure`) |
 | `signoff` | sign-off configurations, the locked limits and the pending list |
 | `tests` | pytest, with inputs in `tests/cases` and planted faults in `tests/faults` |
