@@ -3,10 +3,10 @@
 import math
 import os
 import pathlib
-import re
-import subprocess
 
 import pytest
+
+from test_primitive_benches import run_deck
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -31,17 +31,6 @@ SAMPLER_GATE_AREA = 8 * 1e-6 * 8e-6
 VDD = 1.8
 
 
-def run(folder, lines):
-    (folder / "deck.sp").write_text("\n".join(lines) + "\n")
-    completed = subprocess.run(
-        ["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-        timeout=300, env=dict(os.environ, OMP_NUM_THREADS="1"), stdin=subprocess.DEVNULL)
-    output = completed.stdout + completed.stderr
-    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", output, re.MULTILINE)}
-    assert completed.returncode == 0 and figures, output
-    return figures
-
-
 @pytest.fixture(scope="module")
 def bench(tmp_path_factory):
     """The az bench on the DVCC schematic at tt, 27 C, 1.8 V."""
@@ -49,13 +38,13 @@ def bench(tmp_path_factory):
     folder = tmp_path_factory.mktemp("az_tt")
     print(f"running benches/dvcc/az.sp on {NETLIST} in {folder}")
     body = (ROOT / "benches" / "dvcc" / "az.sp").read_text().splitlines()[1:]
-    return run(folder, [
+    return run_deck(folder, [
         "DVCC az bench at tt",
         f".lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt",
         ".param vdd=1.8",
         f".include {NETLIST}",
         *body,
-    ])
+    ], timeout=300)
 
 
 def hold_capacitance():
@@ -93,7 +82,7 @@ def test_hold_step_matches_the_hand_calculation(bench):
 def test_hold_step_matches_the_switch_alone(bench, tmp_path):
     netlist = (ROOT / "build" / "spice" / "tgate_n0p42_p0p84_l0p15_f1x1.spice").read_text()
     deck = (ROOT / "tests" / "cases" / "sampler_switch.sp").read_text().splitlines()
-    figures = run(tmp_path, [
+    figures = run_deck(tmp_path, [
         deck[0],
         f".lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt",
         netlist,

@@ -21,10 +21,10 @@ def netlist(tcl, generator, cell, parameters):
     return result.out
 
 
-def run_deck(tmp_path, lines):
+def run_deck(tmp_path, lines, timeout=120):
     (tmp_path / "deck.sp").write_text("\n".join(lines) + "\n")
     completed = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
-                               timeout=120, env=dict(os.environ, OMP_NUM_THREADS="1"))
+                               timeout=timeout, env=dict(os.environ, OMP_NUM_THREADS="1"))
     figures = dict(re.findall(r"^(\w+) = (\S+)$", completed.stdout, re.MULTILINE))
     assert completed.returncode == 0 and figures, completed.stdout + completed.stderr
     return {name: float(value) for name, value in figures.items()}
