@@ -301,13 +301,125 @@ block is built.
      - At ss, -40 C an NMOS input at 0.7 V and 0.5 uA leaves its source
        27 mV to 80 mV above VSS, so the Y pair's tail is barely saturated.
      - Minor
-     - None in the plan beyond naming the point. X tracking is measured at
-       the full 0.2 V peak there.
-     - The DVCC's ``x_gain_min`` row at ``ss_cap_high``, -40 C, 1.62 V in
-       ``signoff run signoff/dvcc.toml`` on the schematic (DVCC chapter,
-       Figures). The row misses at 44 of the 45 points, at worst at
-       fs_cap_low, 125 C, 1.62 V, where the class-A sink runs out rather than
-       the tail's headroom.
+     - The capacitor-coupled core has no pair at Y1's level. Both pairs work
+       at X's level, 1.0 V to 1.4 V, and X tracking is measured at the full
+       0.2 V peak.
+     - The DVCC's ``x_gain_min`` row at the 45 points in ``signoff run
+       signoff/dvcc.toml`` on the schematic (DVCC chapter, Figures).
+   * - 30
+     - A differential-difference loop can't meet the tracking rows at
+       1.62 V, because its gain is the ratio of two pairs' transconductances
+       at common modes 0.3 V apart.
+     - Serious
+     - X is a follower of a node that a MiM capacitor couples to Y1, and XB an
+       inverting amplifier with a gain of C1/C2, both reset while RX is
+       asserted.
+     - ``x_gain_min``, ``x_gain_max``, ``xb_gain_min`` and ``xb_gain_max`` at
+       the 45 points (DVCC chapter, Figures).
+   * - 31
+     - The DVCC's cells alone were twice the synapse's area.
+     - Serious
+     - Short channels, small rings and lone kit MiM capacitors where no
+       matching is needed. The cells sum to 5506 um2, against an aim of
+       about 3800 um2, so the shared rings and multi-output mirrors that the
+       layout needs are still to come.
+     - The cell sum in the DVCC chapter, Area. The ``area`` row waits for
+       the layout and is listed in ``signoff/pending``.
+   * - 32
+     - CI took over 60 minutes on two cores.
+     - Serious
+     - Slower benches were made cheaper without dropping a point. The AC rows
+       come from two transient runs a point, and a mismatch sample stops
+       after the offsets.
+     - The CPU time of the DVCC's sign-off in the CI chapter.
+   * - 33
+     - A class-A output of 3 uA runs out of sink current at fs and ff,
+       125 C, 1.62 V.
+     - Serious
+     - Class-AB outputs, the sink's gate coupled to the source's by a
+       capacitor that RX charges, 2 uA of quiescent current.
+     - The tracking rows at those points (DVCC chapter, Figures).
+   * - 34
+     - A Z path through a pfet mirror fails at ss, -40 C, 1.62 V.
+     - Serious
+     - Z copies the source and the sink of X (INC high) or XB (INC low), with
+       no pfet mirror in the path.
+     - ``z_output_resistance`` is met at that point. ``z_copy_min``,
+       ``z_copy_max`` and ``z_even_order`` still miss there (0.963, 1.047
+       and 1.99% at sf_cap_high), because the copy source's drain can't
+       follow X down to 1.0 V at -40 C, and are listed in
+       ``signoff/pending``.
+   * - 35
+     - The load between X and XB was called 120 kohm. It is 2 Req.
+     - Minor
+     - The benches load X and XB with the synapse's resistor itself.
+     - Every DVCC bench.
+   * - 36
+     - A ring in cell mode passes ring_check but stops the batch build, and
+       ring_check accepts a cell that is not loaded.
+     - Minor
+     - None yet.
+     - The DVCC layout step, which is not built.
+   * - 37
+     - The charge steps of X and XB arrive after the sampler has held.
+     - Serious
+     - RX releases X and XB 1 us before AZ falls, so the sample holds the
+       steps. With 0.5 us the residual reached 6.1 nA at fs, 125 C, 1.98 V
+       in a run made while designing.
+     - ``z_residual`` and ``z_residual_mismatch`` with ``dvcc_az`` driving
+       both phases (DVCC chapter, Figures).
+   * - 38
+     - Y1 drives about 1 pF while it is tied, and Y2 was read by nothing.
+     - Serious
+     - A pfet W=3 switch inside the DVCC ties Y1 to Y2 while AZ is asserted,
+       with its n-well on Y2, and the follower's reset stores Y2.
+     - The sampling bench starts the second phase with the node behind Y1's
+       switch 0.2 V away and prints Y1's error at the end of AZ
+       (``y1_tie_error_mv``), and ``y1_input_capacitance`` at the 45 points.
+   * - 39
+     - Z copies whose drains are held at X run out of voltage at the ends of
+       the range.
+     - Serious
+     - The output sinks are cascoded on VCN, so each sink and its copy share
+       one drain level. The copy source's drain sits at a fixed level near
+       1.3 V, because a pfet cascode can't hold it at X at -40 C.
+     - ``z_output_resistance`` at the 45 points (at least 29.8 Mohm). The
+       copy and even-order rows miss at -40 C, 1.62 V (row 34).
+   * - 40
+     - The transient AC bench of eleven runs a point would cost several
+       CPU-hours.
+     - Serious
+     - Two runs a point, 44 tones on a 0.5 MHz grid in one 2 us window, the
+       test current as a tone, the fine step in the first run only.
+     - ``tests/test_dvcc_ac.py`` and the CPU time in the CI chapter.
+   * - 41
+     - The area rows are nearly full before the devices are counted.
+     - Serious
+     - The hold capacitor is 1 pF, Cc 1 pF, and C1 and C2 share one array.
+     - The cell sum in the DVCC chapter, Area (row 31).
+   * - 42
+     - C1's current enters Z, in quadrature.
+     - Minor
+     - C1 and C2 are 50 fF, so C1 carries about 3.5% of the resistor's
+       current at 1 MHz and tt. With 25 fF the charge that G's reset leaves
+       would move XB twice as far. The AC bench prints the gain and phase of XB and X - XB at 10 MHz
+       and 20 MHz and Iz over Ix at 1 MHz and 20 MHz.
+     - Those figures in every AC run.
+   * - 43
+     - Cc's bottom plate on P would cost about 1% of X's gain.
+     - Minor
+     - P is on Cc's top plate.
+     - ``x_gain_min`` and ``y1_input_capacitance`` after extraction, which
+       waits for the layout.
+   * - 44
+     - Re-sampling after an INC change may need several us at ss, -40 C,
+       1.62 V, where the two directions copy different devices.
+     - Minor
+     - The sampling bench's second phase lasts 2 us, starts from the other
+       direction's hold level and from Y1 0.2 V away, and holds the residual
+       at the 45 points.
+     - ``z_residual`` at the 45 points. The case with mismatch at
+       ``ss_cap_high``, -40 C, 1.62 V is not run yet.
 
 Cases filed after the second review
 -----------------------------------

@@ -7,20 +7,23 @@ XREF + (Y1 - Y2) and XB follows XREF - (Y1 - Y2), so the resistor between them
 is driven in antiphase about XREF. Z pushes the current that leaves X into its
 node when INC is high and sinks it when INC is low.
 
+X and XB take their gain from capacitors, not from matched transconductors.
+Y1 is coupled to the input of a unity-gain follower through a MiM capacitor,
+and XB is an inverting amplifier whose gain is the ratio of two MiM
+capacitors. Both inputs are reset while RX is asserted, with Y1 tied to Y2, so
+the capacitors store the levels at which X = XB = XREF. Z copies the output
+devices of X or XB, and an offset sampler removes the Z current that is left
+at zero input while AZ is asserted.
+
 The schematic (``cells/dvcc/dvcc.spice``) is built only from instances of the
 primitives' reference subcircuits, each of which is in the sweep and passes
-drc, lvs and the layout check, and one MiM capacitor of the kit (the
-sampler's hold capacitor). ``make dvcc`` writes ``build/spice/dvcc.spice``,
-which holds the DVCC's own subcircuits followed by the reference netlists of
-the primitives it places, and which ``signoff/dvcc.toml`` holds to the DVCC
-rows. The DVCC (``dvcc``) is the core (``dvcc_core``, the loops, the bias and
-the Z stage) with its offset sampler. The layout is not built yet.
-
-This schematic meets the systematic offset, input capacitance and supply
-rows, but not the tracking, bandwidth, Z copy or even-order rows, and the
-core oscillates once it is disturbed, which also spoils the sampler's rows
-(see Figures). Every row that misses stands in ``signoff/pending`` with its
-best figure and the point where it misses.
+drc, lvs and the layout check, and from lone MiM capacitors of the kit, which
+need no matching (the coupling, Miller, class-AB and hold capacitors).
+``make dvcc`` writes ``build/spice/dvcc.spice``, which holds the DVCC's own
+subcircuits followed by the reference netlists of the primitives it places,
+and ``signoff/dvcc.toml`` holds it to the DVCC rows. The DVCC (``dvcc``) is the
+core (``dvcc_core``: amplifiers, outputs, Z steering, resets and bias) with its
+offset sampler. The layout is not built yet.
 
 Ports
 -----
@@ -31,12 +34,18 @@ Ports
    * - Port
      - Direction
      - Level or function
-   * - Y1, Y2
-     - input
-     - 0.7 V to 1.1 V, high impedance
+   * - Y1
+     - input, high impedance
+     - 0.7 V to 1.1 V
+   * - Y2
+     - reference input
+     - the level of Y1 at zero signal (VREF, 0.9 V); X follows Y1 - Y2 with
+       Y2 taken at the end of the last RX phase, so Y2 must not move between
+       two resets
    * - XREF
      - reference input
-     - 1.2 V
+     - 1.2 V; it biases the sampler's cascodes and the reset switches' n-wells,
+       and draws no DC current
    * - X
      - output
      - XREF + (Y1 - Y2)
@@ -50,10 +59,16 @@ Ports
    * - INC
      - digital input
      - direction of the Z copy
+   * - RX
+     - digital input
+     - reset of X and XB: the follower's input is reset to XREF and the
+       inverter's input is shorted to XB, so both outputs sit at XREF while RX
+       is asserted; RX rises with AZ and falls at least 1 us before AZ
    * - AZ
      - digital input
-     - offset sampling phase, asserted only with Y1 = Y2 (see Sequencing);
-       Z is disconnected while AZ is high
+     - offset sampling phase; while AZ is asserted a pfet switch ties Y1 to
+       Y2 and Z is disconnected, so the node that drives Y1 must be
+       disconnected from it and Z steered away from the integrating node
    * - IBIAS
      - bias current input
      - 1 uA into the pin, which is a diode-connected nfet_01v8 to VSS
@@ -64,199 +79,218 @@ Ports
 Circuit
 -------
 
-X and XB are two loops of one circuit (``dvcc_loop``). Each loop compares two
-input voltages with two feedback voltages in a pair of transconductors
-(``dvcc_gm``), folds their currents into a folded cascode and drives a
-class-A output, whose pfet_01v8 source is fixed and whose nfet_01v8 sink the
-loop controls. The X loop compares Y1 - Y2 with X - XREF, and the XB loop
-compares Y2 - Y1 with XB - XREF. An earlier schematic drove the XB loop from
-X to keep Y1 on one pair, but XB then followed X through the resistor, and
-with the X loop's rising output impedance the two loops oscillated together
-after a 1 mV step. Y1 now drives one pair in each loop, which still leaves
-its capacitance under half of its row.
+Amplifiers
+^^^^^^^^^^
 
-Each transconductor is a split-source nfet pair
-(``ccpair_n_w2_l0p5_f2_r1_split``) with a tail of 0.5 uA on each source
-(``mirror_n_w8_l4_r4x4``). Two nfet W=0.42 L=8 in triode degenerate the pair
-between its sources, and their gate VG sits one diode voltage above the
-sources, set by two replica diodes of the same size, one from each source,
-fed with 0.25 uA each from ``mirror_p_w2_l2_r2x2``. All four are
-``ring_p_w0p5_10x3_fet_w0p42_l8``, because a common-centroid pair needs at
-least two fingers a side, and two fingers of twice the length put four times
-the gate capacitance on the sources, which gave 5 dB to 32 dB of peaking over
-the 45 points in a sign-off run of an uncommitted working tree. The
-degeneration therefore follows neither the input common mode nor the falling
-input, and the transconductance at 0.2 V stays at about 56% to 78% of its
-centre value in a run of the transconductor alone with ideal tails (made
-while designing, not kept). The Krummenacher-Joehl degeneration of the first
-schematic turned off with the falling input and left 3%. The
-folding sources are ``mirror_p_w1_l8_r10x10`` on their own bias (VBF), the
-cascodes a split pfet pair with both gates on the cascode bias
-(``ccpair_p_w2_l2_f2_r1_split``), and the load ``mirror_n_w1_l4_r2x2``, sized
-so that its two drains sit close together. Each loop is compensated by both
-capacitors of ``mimarray_u2_r4x1`` (46 fF) from the sink's gate to the
-output.
+X and XB use one amplifier (``dvcc_amp``). An nfet pair
+(``ccpair_n_w2_l1_f2_r1``, W=4 L=1 a side) on a 1 uA tail folds onto split
+pfet cascodes (``ccpair_p_w1_l1_f2_r1_split``), whose sources are fed 1 uA each
+by ``mirror_p_w0p5_l2_r2x2``. A cascoded nfet mirror
+(``mirror_n_w0p5_l1_r1x1_c``) turns the two branches into the gate node T of
+the output stage. The pair works at X's own level, 1.0 V to 1.4 V, where an
+nfet pair has headroom.
 
-The output sink is a cascoded nfet mirror of ratio 2 to 1
-(``mirror_n_w2_l1_r2x1_c``): the two-unit branch sinks from the output and the
-one-unit branch is a copy at half the current, whose drain sits at the same
-voltage behind a cascode of the same gate. Both outputs have a fixed source of
-3.5 uA from one matched pfet mirror (``mirror_p_w4_l2_r14x14_rows2``). Because
-the resistor carries the same current out of X and into XB, the XB sink
-carries 3.5 uA + Ix and the X sink 3.5 uA - Ix, so half of their difference
-is Ix and the 3.5 uA cancels. The internal Z node (ZI) takes the half-size
-copy of one sink directly and the other through a cascoded pfet mirror
-(``mirror_p_w2_l2_r3x3_c``). Four transmission gates
-(``tgate_n4_p8_l0p15_f4x2``) choose which copy goes through the pfet mirror,
-which sets the sign of the copy, and an inverter of two single transistors
-(``ring_p_w0p5_6x4_fet_w1_l0p5`` and ``ring_n_w0p8_3x8_fet_w3_l0p5``) makes
-the gates' second phase from INC.
+X is a follower. Its non-inverting input P is coupled to Y1 through Cc, a
+1 pF MiM capacitor (22.2 um square) with P on its top plate, because the
+bottom plate's capacitance to the substrate then loads Y1 and not P. The gain
+is Cc/(Cc + Cp), where Cp is what is left on P: the pair's gate, which the
+follower bootstraps, and the reset switch. It reads 0.991 to 0.996 over the 45
+points.
 
-The bias comes from IBIAS through ``mirror_n_w8_l4_r4x4`` (the IBIAS diode),
-``mirror_n_w8_l4_r2x2`` (the sinks for the pfet bias VBP and the pfet cascode
-bias VCP) and ``mirror_n_w8_l4_r1x1`` (the sink for the folding bias VBF).
-The pfet bias diode is ``mirror_p_w2_l2_r2x2``, whose second branch feeds the
-nfet cascode bias, the folding bias diode is ``mirror_p_w1_l8_r1x1``, and
-the pfet cascode bias is a single pfet W=0.5 L=16
-(``ring_n_w0p5_18x3_fet_w0p5_l16``). The nfet cascode bias VCN is two nfet
-W=0.42 L=8 in series with their gates tied (``ring_p_w0p5_10x3_fet_w0p42_l8``),
-which puts it at 0.82 V to 0.90 V, so that the sinks under the cascodes keep
-0.18 V to 0.25 V across them. A wider diode of the first schematic sat at
-0.61 V and left them in triode.
+XB is an inverting amplifier with its non-inverting input on XREF. C1 from X
+and C2 from XB meet at its inverting input G (``mimarray_u3p4_r1x1``, 50 fF
+each, common centroid), so XB's gain is C1/C2. C1 is kept small because its
+displacement current leaves X and is copied into Z with the resistor's.
 
-Note that the pfet_01v8 threshold is about 0.95 V, so at a supply of 1.62 V
-the pfet cascode bias can't leave the pfet mirror devices under it in
-saturation. Those devices work in triode, as degeneration of their cascodes.
+Output stage
+^^^^^^^^^^^^
+
+Each amplifier drives a class-AB output (``dvcc_output``). T drives the pfet
+source (``mirror_p_w1p5_l1_r1x1``, W=6 L=1) directly, and the nfet sink's gate
+NG hangs on T through a 200 fF capacitor. While RX is asserted, NG is tied to
+IBIAS, so the sink mirrors the bias diode and the source carries the same
+current, 2 uA, with no load current. When RX falls, the capacitor holds that
+offset, both gates move with T, and the stage sources and sinks the
+resistor's 1.1 uA to 2.5 uA with 0.22 V above X = 1.4 V at 1.62 V. The sinks
+(``mirror_n_w0p5_l1_r4x4_c``) are cascoded on VCN, so each sink and its copy
+share one drain level. The sink's fingers are as wide as the bias diode's,
+because with 1 um fingers the sink carried about 40% less current than its
+ratio at sf, -40 C, 1.62 V.
+
+Each amplifier is compensated by a Miller capacitor from X to T (210 fF for X,
+110 fF for XB, whose feedback factor is one half). A nulling resistor made of
+an nfet in triode ran from 27 kohm to 217 kohm over the corners and
+destabilised the hot corners, and a buffered Miller capacitor and cascode
+compensation both left a dip below -3 dB in X's response near 10 MHz, so the
+capacitor stands alone.
+
+Reset switches
+^^^^^^^^^^^^^^
+
+P is reset to XREF and G is shorted to XB through two pfets in series
+(``ring_n_w0p5_2p5x3p5_fet_w0p84_l0p15`` next to the node, then
+``ring_n_w0p5_2p5x3_fet_w0p42_l0p15``), whose middle node is held at X (for P)
+or XREF (for G) once RX falls. No voltage then stands across the pfet on the
+floating node, so it does not leak. A transmission gate on G leaked about
+3 pA at fs, 125 C, 1.62 V through its nfets' gate-induced drain leakage, and on
+50 fF that moved XB by about 58 uV/us, which through the resistor is 3 nA of
+drift in Z. A
+single pfet on G, with XB up to 1.4 V on one side, leaked 1.25 nA at fs, 125 C,
+1.62 V. A half-size pfet on each floating node, driven by the other phase,
+takes back the charge that the opening switch leaves. The n-wells of all
+these pfets are on XREF. The class-AB nodes NG are reset by minimum
+transmission gates to IBIAS.
+
+Z path
+^^^^^^
+
+The copy sink of each output sits in the output sink's cell, and the copy
+source in the output source's cell. The copy source's drain is held by a pfet
+cascode (``ring_n_w0p5_3x4p5_fet_w2_l1``) whose gate VGC is one pfet diode
+below a node K at XREF's level. K is a diode from the XB pair's common source,
+which sits one gate voltage below XREF, so K draws no current from XREF, and
+the copy source's drain sits at about 1.33 V. Z is the copy of X's output when
+INC is high and of XB's output when INC is low, through a minimum
+transmission gate, so no pfet mirror stands in the Z path. The idle copy is
+shorted to VSS by an nfet, so that its node does not swing with the signal.
+When its node floated, it swung from rail to rail at each zero crossing and
+kicked the output stage's gates through the copy devices.
+
+A pfet cascode could hold the copy source's drain at X only down to about
+1.2 V at -40 C, because its gate would have to go below VSS to follow X to
+1.0 V. The drain therefore sits at a fixed level, and the copy differs from
+the output source by the drain voltage between them. That sets the Z copy and
+even-order figures at -40 C, 1.62 V (see Figures).
+
+Bias
+^^^^
+
+IBIAS is the diode of ``mirror_n_w0p5_l1_r2x2``, whose other branch is X's
+tail. ``mirror_n_w0p5_l1_r3x2`` gives XB's tail (1.5 uA, of which 0.5 uA is
+K's diode) and the pfet bias diode's current, and ``mirror_n_w0p5_l1_r2x1``
+the currents of the pfet cascode bias and of VGC. The pfet cascode bias VCP is
+a diode above a long pfet in triode, which holds the fold sources' drains
+0.30 V to 0.49 V below VDD. The nfet cascode bias VCN is two nfet W=0.42 L=4
+diodes in series, about 0.8 V to 0.9 V.
 
 Offset sampler
 --------------
 
-While AZ is high, a transmission gate (``tgate_n0p42_p0p84_l0p15_f1x1``)
-ties the internal Z node (ZI) to the gate of the sampling transistor, an
-nfet cascode mirror with both branches on ZI (``mirror_n_w1_l8_r1x1_c``,
-eight W=1 L=8 devices under eight cascodes). Its gate is the hold node, which
-carries a MiM capacitor of 30 um by 30 um (1.8 pF) to VSS. A pfet cascode
-mirror with both branches on ZI (``mirror_p_w2_l2_r3x3_c``, biased like the
-rest of the pfet sources, about 1.5 uA at tt) pushes a fixed bias current
-into ZI, and the Z pin is cut off from ZI by a second transmission gate of
-the same size. The sampling transistor's gate therefore settles where it
-sinks the bias current plus the core's Z error. When AZ falls, the diode
-switch opens and ZI is reconnected to Z two gate delays later, so the
-sampling transistor goes on sinking the sampled current and the core's error
-no longer reaches Z.
+While AZ is asserted, a transmission gate (``tgate_n0p42_p0p84_l0p15_f1x1``)
+ties the internal Z node ZI to the gate of the sampling nfet (W=2 L=4), whose
+gate is the hold node on a 1 pF MiM capacitor. A cascoded pfet source pushes
+1 uA into ZI, and the Z pin is cut off from ZI by a transmission gate
+(``tgate_n2_p4_l0p15_f2x2``). The sampling transistor's gate settles where it
+sinks the bias current plus the core's Z error. When AZ falls, the diode switch
+opens and ZI is reconnected to Z two gate delays later, so the sampling
+transistor goes on sinking the sampled current. The sampling transistor is
+cascoded by an nfet on XREF and degenerated by an nfet W=0.42 L=4 in triode
+with its gate on XREF, which lowers its transconductance and keeps the
+sampling level of ZI at 0.70 V to 0.84 V over the 45 points and the 40
+mismatch samples. The Z switch is wide because the
+whole Z current flows through it, and at -40 C, 1.62 V neither of its devices
+is well on at 0.9 V.
 
-The sampling transistor's source is degenerated by two nfet W=0.42 L=8
-(``ring_p_w0p5_10x3_fet_w0p42_l8``) in triode with their gates on XREF, and
-its cascodes have their gates on XREF. The degeneration lowers its effective
-transconductance, which scales down the error that the switch's charge leaves
-on the hold node, and it lifts the sampling level of ZI to between 0.75 V and
-0.89 V over the 45 points (the sign-off run in CI on commit 1427005). The
-integrating node runs at about
-0.9 V, so the currents in ZI move little between sampling and operation. The
-threshold of the sampling transistor falls with temperature while the
-resistance of the degeneration rises, so the two terms of the sampling level
-partly cancel. The cascode gates must be above about 1 V, and XREF (1.2 V) is
-the only steady level of that height, so XREF must be driven even while the
-DVCC is only sampling.
-
-The sampler's range is set by its bias current (see Figures).
-
-A 5-stage chain of single-transistor inverters (``ring_p_w0p5_6x4_fet_w1_l0p5``,
-``ring_n_w0p8_3x8_fet_w3_l0p5`` and, in the fourth stage,
-``ring_p_w1_10x3_fet_w0p8_l2``) makes the phases of both switches from AZ.
-The diode switch's nfet gate falls two gate delays after AZ crosses the
-inverter threshold and its pfet gate rises one gate delay later. The Z
-switch closes one and two gate delays after that.
+A chain of minimum inverters (``ring_p_w0p5_2p5x3_fet_w0p42_l0p15`` and
+``ring_n_w0p5_2p5x3p5_fet_w0p84_l0p15``) makes the phases of both switches
+from AZ. The Y1 tie switch (``ring_n_w0p5_2p5x5p5_fet_w3_l0p15``, W=3, gate
+low while AZ is asserted, n-well on Y2) conducts at 0.9 V where a transmission
+gate does not.
 
 Sequencing
 ----------
 
-The synapse's sequencer must follow these rules. The hold node of a DVCC
-that has not sampled since power-up is discharged, and a run of the sampler
-from a hold node at 0 V settled within 100 uV in
-4.0 us at ss, -40 C, 1.62 V, 2.6 us at sf, -40 C, 1.62 V and 3.2 us at tt,
-27 C, 1.8 V (ngspice 45 by hand on the schematic, deck not kept). A sampling
-phase that starts from the other direction's hold level takes 2 us, which
-the sampling bench holds at the 45 points.
+The synapse's sequencer must follow these rules.
 
 .. list-table::
    :header-rows: 1
 
    * - Phase
      - Rule
-   * - sampling
-     - AZ high only while Y1 = Y2 and Z is steered away from the integrating
-       node (the run-level node at VREF); XREF must be driven, because it
-       biases the sampler's cascodes
-   * - first sampling after power-up
-     - AZ high for at least 5 us
-   * - sampling after an INC change
-     - AZ high for at least 2 us, so that each direction is sampled on its
-       own
+   * - reset
+     - RX and AZ rise together, with Z steered away from the integrating node
+       and the node that drives Y1 disconnected from it; XREF must be driven
+   * - release of X and XB
+     - RX falls at least 1 us before AZ, so that the sampler holds the
+       current that the charge steps of X and XB put into Z; with 0.5 us the
+       residual reached 6.1 nA at fs, 125 C, 1.98 V
    * - end of sampling
-     - AZ falls in at most 1 ns; Z may be steered back into the integrating
-       node 100 ns after AZ falls
+     - AZ falls in at most 1 ns, at least 2 us after it rose; Z may be steered
+       back into the integrating node 100 ns after AZ falls
    * - operation
-     - at most 10 us until the next sampling
+     - at most 10 us until the next reset
+   * - change of INC
+     - a new reset (RX, then AZ) follows, because the two directions copy
+       different devices
 
-The synapse's reset, which ends 2.5 us after RST at the earliest, is long
-enough for a new direction but not for the first sampling after power-up, so
-the synapse must hold AZ high from power-up until its first reset ends.
+The tie switch must bring Y1 from its last level back to Y2 while AZ is
+asserted. The sampling bench starts the second phase with the node that
+drives Y1 0.2 V away from Y2, and Y1 is back at Y2 within the bench's
+resolution of 0.1 uV when AZ falls, 2 us later, at every point and in every
+mismatch sample.
 
 Testbenches
 -----------
 
-``benches/dvcc/dc.sp``, ``benches/dvcc/ac.sp`` and ``benches/dvcc/az.sp``
-load X and XB with the synapse's resistor (two pfet_01v8 W=1 L=8, gates on
-VSS, n-well on XREF) and put 100 fF on X, XB and Z. Y2 is at 0.9 V, XREF at
-1.2 V and Z is held by a source at 0.9 V.
+``benches/dvcc/dc.sp``, ``benches/dvcc/ac.sp`` and ``benches/dvcc/az.sp`` load
+X and XB with the synapse's resistor (two pfet_01v8 W=1 L=8, gates on VSS,
+n-well on XREF) and put 100 fF on X, XB and Z. Y2 is at 0.9 V, XREF at 1.2 V
+and Z is held by a source at 0.9 V. The operating point of every bench is the
+reset state, so RX and AZ are asserted there, RX falls at 0.5 us and AZ at
+1.5 us.
 
-The DC bench reads the offsets and the supply at zero input from an operating
-point in which AZ is high, and the Z error that the sampler must remove from
-a second instance, ``dvcc_core`` with its own load and supply. It then
-reads tracking and the Z copy from a
-slow ramp of Y1 from 0.7 V to 1.1 V (40 mV/us), and the Z output resistance
-from a ramp of Z from 0.7 V to 1.1 V, once in each direction. Each ramp
-follows a sampling phase in its own direction that ends at 0.5 us. The ramps
-stand in for DC sweeps, because a DC sweep of the loops fell back to gmin
-stepping at every point in signoff's HSPICE-compatible mode and took five
-minutes a run. In a mismatch sample the bench stops after the operating
-point, because no mismatch row reads the ramps. A slope is the difference of neighbouring points 10 mV apart.
-The Z copy ratio is the change of Iz over the change of Ix from zero input,
-for every point at least 20 mV from it. The AC bench, with AZ high, reads the
--3 dB frequency and peaking of X and XB over Y1 from 1 kHz to 1 GHz, the
-capacitance into Y1 at 1 MHz, and the X output impedance at 1 MHz from a test
-current into X.
+The DC bench reads the X offset, the common-mode offset and the supply 1 us
+after AZ falls, and the Z error that the sampler must remove from a second
+instance, ``dvcc_core`` with its own load and supply. It prints the steps of X
+and XB when RX falls and their drift over the first pass. Y1 then steps to
+0.69 V and ramps to 1.11 V at 50 mV/us, and Z does the same with Y1 at Y2. At
+21.3 us INC falls, RX and AZ are asserted again, and both ramps repeat. A gain
+or a slope is the difference of neighbouring samples 10 mV apart, the Z copy
+ratio is the change of Iz over the change of Ix from zero input for every
+sample at least 20 mV from it, and each figure is the worse of both
+directions. The ramps are slow because XB, whose loop has half of X's
+bandwidth, lags by a few mV at the ends of the swing, and at 0.1 V/us the
+copy ratio read up to 3% worse. In a mismatch sample the bench stops after
+the offsets, because no mismatch row reads the ramps. It uses Gear
+integration, because the trapezoidal rule rings in the current of a source
+that holds a capacitive node.
 
-The sampling bench holds Y1 = Y2 = 0.9 V and Z at 0.9 V throughout. AZ is
-high in the operating point and falls at 0.5 us with INC high. INC falls and
-AZ rises at 12 us, and AZ falls again at 14 us, so the second direction is
-sampled for 2 us starting from the first direction's hold level. The
-residual is the Z current averaged over 100 ns at 1 us after each fall, and
-the drift its change over the next 10 us. The bench prints the worse of the
-two directions, the signed residuals, the step of the hold node across the
-first fall, its drift and the sampling level of ZI. It runs with a relative
-tolerance of 1e-5 and Gear integration, because the residual is a few nA in
-branches of a few uA, and at the default tolerance the integration error
-alone moved the Z current by 60 nA over 10 us in a run made while designing.
+The AC bench takes every figure from two transient runs, because P and G
+have no DC path once RX has fallen. The first drives Y1 with 44 tones of
+0.5 mV on a 0.5 MHz grid from 0.5 MHz to 60 MHz, and the second drives X with
+0.1 uA at 1 MHz. ``python3 -m measure dvcc-ac`` fits every tone over a 2 us
+window from 2.5 us and prints the -3 dB frequency of X (the first crossing,
+interpolated on log frequency), the peaking of X and XB, the X output
+impedance, the Y1 capacitance from the quadrature current at 1 MHz, and for
+the synapse's designers the gain and phase of XB and X - XB at 10 MHz and
+20 MHz and Iz over Ix at 1 MHz and 20 MHz.
 
-``tests/test_dvcc_benches.py`` runs the three benches on behavioural cells
-with known gains, offsets, square terms, poles, copy ratios, output
-resistances, input capacitance, sampler transconductance, injection and
-leakage, and holds every figure to its hand value, with the two directions
-in both orders. A cell without the sampler's nodes must void the sampling
-figures, and a garbled netlist must print none. ``tests/test_dvcc_sampler.py``
-compares the hold step of the sampling bench on the DVCC schematic at tt,
-27 C, 1.8 V with a hand calculation and with a run of the diode switch alone
-on the same hold capacitance (see Figures).
+The sampling bench holds Z at 0.9 V. The first phase ends at 1.5 us with INC
+high. Y1 is driven through a switch like the synapse's, which is open while AZ
+is asserted. The node behind it moves to 1.1 V at 12.5 us, INC falls and RX
+and AZ rise at 13 us, the node returns at 14.5 us, RX falls at 14 us and AZ at
+15 us. The residual is the Z current averaged over 100 ns at 1 us after each
+fall, and the drift its change over the next 10 us. The bench prints the
+worse of the two directions, the signed residuals, the step and drift of the
+hold node, the sampling level and the error of Y1 at the end of the second
+phase. It runs with a relative tolerance of 1e-5 and Gear integration,
+because the residual is a few nA in branches of a few uA.
+
+``tests/test_dvcc_benches.py`` runs the DC and sampling benches, and
+``tests/test_dvcc_ac.py`` the AC bench and its measurement, on behavioural
+cells with known gains, offsets, steps, drifts, square terms, poles, copy
+ratios, output resistances, input capacitance, sampler transconductance,
+injection and leakage, and holds every figure to its hand value.
+``tests/test_dvcc_sampler.py`` compares the sampling bench's hold step on the
+schematic at tt, 27 C, 1.8 V with a hand calculation and with the diode switch
+alone on the same hold capacitance.
 
 Figures
 -------
 
-The figures below are from ``signoff run signoff/dvcc.toml`` on the
-schematic of the commit that added the offset sampler, at the 45 points and
-in 40 mismatch samples at tt. The run took 12.7 minutes and 94 CPU-minutes on
-8 cores.
+The figures below are from ``signoff run signoff/dvcc.toml`` on the schematic
+of the commit that added this core, at the 45 points and in 40 mismatch
+samples at tt. The run took 7.3 minutes and 53 CPU-minutes on 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -265,139 +299,125 @@ in 40 mismatch samples at tt. The run took 12.7 minutes and 94 CPU-minutes on
      - Limit
      - Worst on the schematic
      - Point
+   * - ``x_gain_min``, ``x_gain_max``
+     - 0.97 to 1.03
+     - 0.9908 to 0.9956, met
+     - fs_cap_low, 125 C, 1.62 V and sf_cap_high, 27 C, 1.62 V
+   * - ``xb_gain_min``, ``xb_gain_max``
+     - 0.97 to 1.03
+     - 0.9897 to 1.0076, met
+     - ff_cap_low, -40 C, 1.98 V and sf_cap_high, 125 C, 1.62 V
    * - ``x_offset_systematic``
      - at most 1 mV
-     - 0.21 mV, met
-     - fs_cap_low, 27 C, 1.98 V
-   * - ``y1_input_capacitance``
-     - at most 20 fF
-     - 9.8 fF, met
-     - ff_cap_low, -40 C, 1.98 V
-   * - ``z_zero_systematic``
-     - at most 30 nA
-     - 1.32 nA, met
-     - sf_cap_high, -40 C, 1.62 V
-   * - ``z_zero_sigma``
-     - at most 200 nA
-     - 76.7 nA, met (stretch 50 nA missed)
-     - tt, 40 samples
-   * - ``supply_current``
-     - at most 20 uA
-     - 18.6 uA, met (stretch 8 uA missed)
-     - sf_cap_high, 125 C, 1.98 V
-   * - ``z_residual``
-     - at most 3 nA
-     - 2.16 nA, met
-     - ss_cap_high, 125 C, 1.98 V
-   * - ``z_residual_mismatch``
-     - at most 3 nA
-     - 0.55 nA, met in every sample
-     - tt, sample 27 of 40
-   * - ``z_residual_drift``
-     - at most 2 nA
-     - 0.089 nA, met
-     - ff_cap_low, -40 C, 1.98 V
-   * - ``x_gain_min``
-     - at least 0.97
-     - 0.673, missed at 44 points
-     - fs_cap_low, 125 C, 1.62 V
-   * - ``x_gain_max``
-     - at most 1.03
-     - 1.090, missed at 7 points
-     - fs_cap_low, -40 C, 1.62 V
-   * - ``xb_gain_min``
-     - at least 0.97
-     - -0.119, missed at 13 points
-     - fs_cap_low, 125 C, 1.62 V
-   * - ``xb_gain_max``
-     - at most 1.03
-     - 1.56, missed at 30 points
-     - fs_cap_low, 125 C, 1.62 V
+     - 0.124 mV, met
+     - ff_cap_low, 125 C, 1.98 V
    * - ``x_bandwidth``
      - at least 10 MHz
-     - 3.64 MHz, missed at 5 points
-     - ss_cap_high, 125 C, 1.62 V
+     - 12.26 MHz, met (stretch 25 MHz missed)
+     - ss_cap_high, 125 C, 1.98 V
    * - ``x_peaking``
      - at most 2 dB
-     - 7.19 dB, missed at 17 points
+     - 1.59 dB, met
      - ff_cap_low, -40 C, 1.62 V
    * - ``xb_peaking``
      - at most 2 dB
-     - 4.95 dB, missed at 12 points
+     - 0.08 dB, met (stretch 1 dB met)
      - ff_cap_low, -40 C, 1.62 V
    * - ``x_output_impedance``
      - at most 10 kohm
-     - 10.3 kohm, missed at 2 points
+     - 5.03 kohm, met
      - ss_cap_high, 125 C, 1.62 V
-   * - ``z_copy_min``
-     - at least 0.97
-     - 0.762, missed at 3 points
+   * - ``y1_input_capacitance``
+     - at most 20 fF
+     - 8.24 fF, met
      - ss_cap_high, -40 C, 1.62 V
-   * - ``z_copy_max``
-     - at most 1.03
-     - 1.26, missed at 13 points
+   * - ``z_copy_min``, ``z_copy_max``
+     - 0.97 to 1.03
+     - 0.963 to 1.047, missed at one point
      - ss_cap_high, -40 C, 1.62 V
+   * - ``z_zero_systematic``
+     - at most 30 nA
+     - 17.6 nA, met
+     - sf_cap_high, -40 C, 1.62 V
    * - ``z_output_resistance``
      - at least 10 Mohm
-     - 2.95 Mohm, missed at 6 points
+     - 32.3 Mohm, met
      - ss_cap_high, -40 C, 1.62 V
    * - ``z_even_order``
      - at most 1%
-     - 4.44%, missed at 43 points
-     - fs_cap_low, -40 C, 1.62 V
+     - 1.99%, missed (stretch 0.2% missed)
+     - sf_cap_high, -40 C, 1.62 V
+   * - ``z_zero_sigma``
+     - at most 200 nA
+     - 184 nA, met (stretch 50 nA missed)
+     - tt, 40 samples
    * - ``x_common_mode_offset_sigma``
      - at most 8 mV
-     - 9.44 mV, missed
+     - 5.02 mV, met (stretch 3 mV missed)
      - tt, 40 samples
+   * - ``z_residual``
+     - at most 3 nA
+     - 1.37 nA, met
+     - fs_cap_low, 125 C, 1.62 V
+   * - ``z_residual_mismatch``
+     - at most 3 nA
+     - 0.97 nA, met in every sample
+     - tt, sample 15 of 40
+   * - ``z_residual_drift``
+     - at most 2 nA
+     - 0.14 nA, met
+     - ff_cap_low, -40 C, 1.98 V
+   * - ``supply_current``
+     - at most 20 uA
+     - 17.8 uA, met (stretch 8 uA missed)
+     - ff_cap_low, 125 C, 1.98 V
 
-Nothing oscillates on the ramps or after a step any more, and the sampler's
-three rows hold at every point and in every sample. The tracking rows miss at
-the ends of the swing. At 125 C the resistor takes most of the 3.5 uA class-A
-bias when X is high, so the sinks nearly cut off at Y1 = 1.1 V, and at
--40 C, 1.62 V the input tails have little headroom at Y1 = 0.7 V. The copy,
-even-order and output-resistance rows miss at -40 C, 1.62 V, where the pfet
-cascode mirror of the Z stage has little headroom. The common-mode offset
-sigma, which the first schematic met at 7.1 mV because its XB loop followed
-X, now misses at 9.44 mV, because the X and XB loops have offsets of their
-own.
+The planted fault ``sampler_switch_closed`` (``tests/faults``), a diode switch
+stuck closed, fails the ``z_residual`` row, so signoff's faults check passes.
 
-The sampling bench's hold step on the schematic at tt, 27 C, 1.8 V is
--36.7 uV. The hand calculation of ``tests/test_dvcc_sampler.py`` (the nfet's
-thin channel, its gate overlap over the level plus its threshold, and the
-pfet's gate overlap over the supply, on the MiM capacitor and the sampling
-transistor's gate) gives -49.3 uV, 1.3 times that and inside the factor of 2 that the
-test allows. The switch alone on the same hold capacitance
-(``tests/cases/sampler_switch.sp``) gives -31.9 uV, within 15% of the bench. Note
-that the hand calculation is not close enough to catch a factor of 2 on its
-own, and the second simulation is what does. A hand calculation of the
-leakage drift at 125 C is not compared with the bench, because the
-primitives' reference netlists carry no diffusion areas, so the schematic has
-no junction leakage. That comparison needs the extracted netlist.
+The Z copy and even-order rows miss at -40 C and 1.62 V only. The class-AB
+output's off side still carries about 1.3 uA at the peaks of the swing, and
+the copy source sees another drain voltage than the output source, so its
+error on that current does not cancel between the two half swings. In a run
+with the copy source's drain forced to X by an ideal source, the copy read
+0.995 to 1.000 and the even order at most 0.34% over the 45 points. A pfet
+cascode can do that only with its gate below VSS at -40 C, and with the gate
+held at 0.1 V or above the even order came back to about 1%. Both rows stand
+in ``signoff/pending`` with these figures.
 
-In a run of the sampler with an error current of plus or minus 0.6 uA forced
-into ZI (about 4.7 sigma of the core's Z error, ngspice 45 by hand on a copy
-of the schematic, not kept), the residual stayed at most 1.75 nA at
-ss, -40 C, 1.62 V and ff, 125 C, 1.98 V. The sampling level of ZI is 0.67 V
-to 0.91 V in those runs.
-The currents in ZI are not all as flat as the sizing aimed for. With a
-behavioural core and ZI moved from 0.7 V to 0.9 V after sampling, the pfet
-bias source changed by 0.6 nA to 2.5 nA and the pfet Z mirror by 0.3 nA to
-1.6 nA over six corners, worst at ss, -40 C, 1.62 V (runs by hand, not kept).
+The AC bench also prints figures for the synapse's designers. At tt, 27 C,
+1.8 V, XB is 0.79 of Y1 - Y2 at 10 MHz, and X - XB is 0.50 of 2(Y1 - Y2) and
+lags it by 131 degrees, because the Miller capacitor feeds X forward and
+leaves a right-half-plane zero: X keeps its magnitude to 16 MHz but lags by
+86 degrees at 10 MHz in an AC run of the same schematic made while designing.
+Over the 45 points X - XB is 0.29 to 0.69 of 2(Y1 - Y2) at 10 MHz. Iz over Ix
+is 1.00 to 1.20 at 1 MHz and 4.2 to 7.5 at 20 MHz, where the currents of the
+100 fF on X, of C1 and of the Miller capacitor, which Ix does not count, are
+larger than the resistor's. The synapse's lobe row at 10 MHz will show how
+much of this lag the cell tolerates.
 
-The planted fault ``sampler_switch_closed`` (``tests/faults``), a diode
-switch stuck closed, fails the ``z_residual`` row, so signoff's faults check
-passes.
+Area
+----
 
-What is not built yet
----------------------
+The DVCC's primitive cells and MiM capacitors sum to 5506 um2 of bounding
+boxes (``make dvcc`` on the commit that added this core, outlines read from
+``build/gds``). The MiM capacitors take 1891 um2: the hold capacitor and Cc
+505 um2 each, C1 and C2 with their dummy ring 510 um2, the class-AB capacitors
+205 um2 and the Miller capacitors 165 um2. The largest device cells are the
+two output sinks with their copies and cascodes (687 um2) and the three
+pfet bias and fold mirrors (448 um2). The aim is about 3800 um2, so that the
+layout, with its routing and ring, can meet the row of 5000 um2. Rows of
+single transistors that share one ring, and one nfet and one pfet mirror with
+several outputs for the bias, are what the layout will need to close the gap.
 
-The schematic misses the rows marked above, and they stand in
-``signoff/pending`` with these figures. The next steps are a class-AB or
-adaptive output stage for the tracking at 125 C, compensation that holds
-the peaking at -40 C without the hot droop, and more headroom for the Z
-stage's pfet mirror at 1.62 V. The layout is not built. The DC bench reads
-the Z error from a second instance of ``dvcc_core``, which the layout must
-also provide when the rows move to the extracted netlist.
+What is not met yet
+-------------------
+
+The Z copy and even-order rows miss at -40 C and 1.62 V, and the cell sum
+is above its aim (see above). The layout is not built, so the ``area`` row and
+every row on the extracted netlist wait for it. The DC bench reads the Z
+error from a second instance of ``dvcc_core``, which the layout must also
+provide when the rows move to the extracted netlist.
 
 Sizing the active resistor
 --------------------------

@@ -485,16 +485,13 @@ type around its transistor and finds the transistor's body on ``B``.
 The sweep
 ---------
 
-``primitives/sweep.tcl`` lists the 70 instances that ``make`` builds and
-``signoff/primitives.toml`` signs off: 20 pairs (four of them with split
-sources), 25 mirrors, 7 resistors, 6 transmission gates, 6 MiM arrays and 6
+``primitives/sweep.tcl`` lists the 80 instances that ``make`` builds and
+``signoff/primitives.toml`` signs off: 21 pairs (four of them with split
+sources), 23 mirrors, 7 resistors, 7 transmission gates, 7 MiM arrays and 15
 rings (each around one transistor), the reference instances among them. The
-DVCC places 21 of them (the DVCC chapter lists which). Nineteen were added
-to the sweep for it: seven for its first schematic, some of which it no
-longer places, two for its offset sampler and ten for its present loops and
-bias. Six are folded: the DVCC's output sources
-``mirror_p_w4_l2_r6x6_rows2`` and ``mirror_p_w4_l2_r14x14_rows2`` into two
-rows each, and the four below, each into the
+DVCC places 25 of them (the DVCC chapter names them). The instances that only
+the DVCC's earlier schematics placed have left the sweep. Five are folded:
+``mirror_p_w4_l2_r6x6_rows2`` into two rows, and the four below, each into the
 rows that bring its outline nearest square among those that keep the centroid
 and pass drc:
 

@@ -1,17 +1,18 @@
-"""Command line for the synapse figures."""
+"""Command line for the synapse and DVCC figures."""
 
 import argparse
 import sys
 
-from . import figures
+from . import figures, tones
 from .errors import MeasureError
 from .raw import read_plot
 
 DESCRIPTION = """\
-Measure synapse figures from ngspice raw files and print them as 'name = number'.
-v is referred to VREF and i is the current into IN. A vector name may start with a
-minus sign to negate it (write it as --i=-i(vin)), because ngspice counts a source's
-current from its positive node through the source.
+Measure synapse and DVCC figures from ngspice raw files and print them as
+'name = number'. In loop, static and lobes, v is referred to VREF and i is the
+current into IN. A vector name may start with a minus sign to negate it (write
+it as --i=-i(vin)), because ngspice counts a source's current from its positive
+node through the source.
 """
 
 
@@ -48,7 +49,33 @@ def build_parser():
     lobes.add_argument("--run", nargs=4, action="append", required=True,
                        metavar=("MODE", "FREQUENCY", "START", "RAW"),
                        help="one run, given once for every mode and frequency")
+
+    ac = commands.add_parser(
+        "dvcc-ac", help="bandwidth, peaking, impedances and Z copy of the DVCC AC bench",
+        formatter_class=argparse.RawDescriptionHelpFormatter,
+        description=f"""\
+Print the figures of benches/dvcc/ac.sp from the tones of its two runs over the window.
+TONES holds {_vector_list(tones.TONE_VECTORS)} at the Y1 tones,
+and TEST holds {_vector_list(tones.TEST_VECTORS)} at the {tones.TEST_MHZ:g} MHz test current into X.
+x_bandwidth_bound is 1 where no tone falls 3 dB, and x_bandwidth_mhz is then the highest tone.""")
+    ac.add_argument("--start", type=float, required=True, metavar="SECONDS", help="start of the window")
+    ac.add_argument("--stop", type=float, required=True, metavar="SECONDS", help="end of the window")
+    ac.add_argument("--tones-mhz", type=_tone_list, default=tones.TONES_MHZ, metavar="MHZ,...",
+                    help="tones of Y1, comma-separated (default: those of benches/dvcc/ac.sp)")
+    ac.add_argument("tones", metavar="TONES")
+    ac.add_argument("test", metavar="TEST")
     return parser
+
+
+def _vector_list(vectors):
+    return ", ".join(vectors.values())
+
+
+def _tone_list(text):
+    try:
+        return tuple(float(word) for word in text.split(","))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a list of frequencies in MHz") from None
 
 
 def _add_traces(parser):
@@ -120,8 +147,18 @@ def measure_lobes(arguments):
     return [("lobe_step_max", figure)]
 
 
+def measure_dvcc_ac(arguments):
+    tone_plot = read_plot(arguments.tones)
+    test_plot = read_plot(arguments.test)
+    results, notes = tones.dvcc_ac(tone_plot, test_plot, arguments.start, arguments.stop, arguments.tones_mhz)
+    for note in notes:
+        print(f"measure: {note}", file=sys.stderr)
+    return results
+
+
 def main(argv=None):
-    commands = {"loop": measure_loop, "static": measure_static, "lobes": measure_lobes}
+    commands = {"loop": measure_loop, "static": measure_static, "lobes": measure_lobes,
+                "dvcc-ac": measure_dvcc_ac}
     try:
         arguments = build_parser().parse_args(argv)
         results = commands[arguments.command](arguments)

@@ -34,21 +34,10 @@ set instances {
     mirror_n_w1_l8_r1x1_c_rows4 mirror {type n w 1 l 8 ratio {1 1} cascode 1 rows 4 ring 0.5}
     mirror_p_w1_l4_r1x4_rows5 mirror {type p w 1 l 4 ratio {1 4} cascode 0 rows 5 ring 0.5}
     mirror_n_w1_l8_r4x1       mirror {type n w 1 l 8 ratio {4 1} cascode 0 ring 0.5}
-    mirror_n_w2_l1_r2x1_c     mirror {type n w 2 l 1 ratio {2 1} cascode 1 ring 0.5}
     mirror_p_w2_l2_r3x3       mirror {type p w 2 l 2 ratio {3 3} cascode 0 ring 0.5}
-    mirror_p_w2_l2_r3x3_c     mirror {type p w 2 l 2 ratio {3 3} cascode 1 ring 0.5}
     mirror_p_w4_l2_r6x6_rows2 mirror {type p w 4 l 2 ratio {6 6} cascode 0 rows 2 ring 0.5}
     mirror_p_w0p5_l8_r1x1     mirror {type p w 0.5 l 8 ratio {1 1} cascode 0 ring 0.5}
     ccpair_n_w1_l2_f2_r1      ccpair {type n w 1 l 2 nf 2 rows 1 ring 0.5}
-    ccpair_n_w2_l0p5_f2_r1_split ccpair {type n w 2 l 0.5 nf 2 rows 1 split 1 ring 0.5}
-    mirror_n_w8_l4_r4x4       mirror {type n w 8 l 4 ratio {4 4} cascode 0 ring 0.5}
-    mirror_n_w8_l4_r2x2       mirror {type n w 8 l 4 ratio {2 2} cascode 0 ring 0.5}
-    mirror_n_w8_l4_r1x1       mirror {type n w 8 l 4 ratio {1 1} cascode 0 ring 0.5}
-    mirror_n_w1_l4_r2x2       mirror {type n w 1 l 4 ratio {2 2} cascode 0 ring 0.5}
-    mirror_p_w2_l2_r2x2       mirror {type p w 2 l 2 ratio {2 2} cascode 0 ring 0.5}
-    mirror_p_w4_l2_r14x14_rows2 mirror {type p w 4 l 2 ratio {14 14} cascode 0 rows 2 ring 0.5}
-    mirror_p_w1_l8_r10x10     mirror {type p w 1 l 8 ratio {10 10} cascode 0 ring 0.5}
-    mirror_p_w1_l8_r1x1       mirror {type p w 1 l 8 ratio {1 1} cascode 0 ring 0.5}
     actres_w1_l8_f1           actres {w 1 l 8 nf 1 ring 0.5}
     actres_w1_l4_f2           actres {w 1 l 4 nf 2 ring 0.5}
     actres_w2_l8_f2           actres {w 2 l 8 nf 2 ring 0.5}
@@ -60,7 +49,6 @@ set instances {
     tgate_n1_p2_l0p15_f1x1    tgate  {wn 1 wp 2 l 0.15 nfn 1 nfp 1 ring 0.5}
     tgate_n0p42_p0p84_l0p5_f2x2 tgate {wn 0.42 wp 0.84 l 0.5 nfn 2 nfp 2 ring 0.5}
     tgate_n0p42_p0p84_l4_f1x1_iso tgate {wn 0.42 wp 0.84 l 4 nfn 1 nfp 1 ring 0.5 iso 1}
-    tgate_n4_p8_l0p15_f4x2    tgate  {wn 4 wp 8 l 0.15 nfn 4 nfp 2 ring 0.5}
     tgate_n0p42_p0p84_l0p15_f1x1 tgate {wn 0.42 wp 0.84 l 0.15 nfn 1 nfp 1 ring 0.5}
     mimarray_u30_r2x1         mimarray {unit 30 ratio {2 1}}
     mimarray_u5_r2x1          mimarray {unit 5 ratio {2 1}}
@@ -72,6 +60,28 @@ set instances {
     ring_n_w0p5_6x4_fet_w0p42_l0p15  ring {tap n width 0.5 box {0 0 6 4} fet 1 w 0.42 l 0.15}
     ring_p_w1_10x3_fet_w0p8_l2       ring {tap p width 1 box {0 0 10 3} fet 1 w 0.8 l 2}
     ring_n_w0p8_3x8_fet_w3_l0p5      ring {tap n width 0.8 box {0 0 3 8} fet 1 w 3 l 0.5}
-    ring_p_w0p5_10x3_fet_w0p42_l8    ring {tap p width 0.5 box {0 0 10 3} fet 1 w 0.42 l 8}
-    ring_n_w0p5_18x3_fet_w0p5_l16    ring {tap n width 0.5 box {0 0 18 3} fet 1 w 0.5 l 16}
+    ccpair_n_w2_l1_f2_r1      ccpair {type n w 2 l 1 nf 2 rows 1 ring 0.5}
+    ccpair_p_w1_l1_f2_r1_split ccpair {type p w 1 l 1 nf 2 rows 1 split 1 ring 0.5}
+    mirror_p_w0p5_l2_r2x2     mirror {type p w 0.5 l 2 ratio {2 2} cascode 0 ring 0.5}
+    mirror_p_w0p5_l2_r1x2     mirror {type p w 0.5 l 2 ratio {1 2} cascode 0 ring 0.5}
+    mirror_n_w0p5_l1_r1x1_c   mirror {type n w 0.5 l 1 ratio {1 1} cascode 1 ring 0.5}
+    mirror_p_w1p5_l1_r1x1     mirror {type p w 1.5 l 1 ratio {1 1} cascode 0 ring 0.5}
+    mirror_n_w0p5_l1_r4x4_c   mirror {type n w 0.5 l 1 ratio {4 4} cascode 1 ring 0.5}
+    mirror_n_w0p5_l1_r2x2     mirror {type n w 0.5 l 1 ratio {2 2} cascode 0 ring 0.5}
+    mirror_n_w0p5_l1_r3x2     mirror {type n w 0.5 l 1 ratio {3 2} cascode 0 ring 0.5}
+    mirror_n_w0p5_l1_r2x1     mirror {type n w 0.5 l 1 ratio {2 1} cascode 0 ring 0.5}
+    tgate_n0p42_p0p42_l0p15_f1x1 tgate {wn 0.42 wp 0.42 l 0.15 nfn 1 nfp 1 ring 0.5}
+    tgate_n2_p4_l0p15_f2x2    tgate  {wn 2 wp 4 l 0.15 nfn 2 nfp 2 ring 0.5}
+    mimarray_u3p4_r1x1        mimarray {unit 3.4 ratio {1 1}}
+    ring_n_w0p5_3x4p5_fet_w2_l1      ring {tap n width 0.5 box {0 0 3 4.5} fet 1 w 2 l 1}
+    ring_n_w0p5_6x3_fet_w0p42_l4     ring {tap n width 0.5 box {0 0 6 3} fet 1 w 0.42 l 4}
+    ring_n_w0p5_3x7_fet_w4_l1        ring {tap n width 0.5 box {0 0 3 7} fet 1 w 4 l 1}
+    ring_n_w0p5_2p5x3p5_fet_w0p84_l0p15 ring {tap n width 0.5 box {0 0 2.5 3.5} fet 1 w 0.84 l 0.15}
+    ring_n_w0p5_2p5x3_fet_w0p42_l0p15 ring {tap n width 0.5 box {0 0 2.5 3} fet 1 w 0.42 l 0.15}
+    ring_n_w0p5_2p5x5p5_fet_w3_l0p15 ring {tap n width 0.5 box {0 0 2.5 5.5} fet 1 w 3 l 0.15}
+    ring_p_w0p5_3x7_fet_w4_l1        ring {tap p width 0.5 box {0 0 3 7} fet 1 w 4 l 1}
+    ring_p_w0p5_2p5x3_fet_w0p42_l0p15 ring {tap p width 0.5 box {0 0 2.5 3} fet 1 w 0.42 l 0.15}
+    ring_p_w0p5_4x3p5_fet_w1_l2      ring {tap p width 0.5 box {0 0 4 3.5} fet 1 w 1 l 2}
+    ring_p_w0p5_6x4p5_fet_w2_l4      ring {tap p width 0.5 box {0 0 6 4.5} fet 1 w 2 l 4}
+    ring_p_w0p5_6x3_fet_w0p42_l4     ring {tap p width 0.5 box {0 0 6 3} fet 1 w 0.42 l 4}
 }

@@ -3,6 +3,7 @@
 import math
 import os
 import pathlib
+import re
 
 import pytest
 
@@ -21,14 +22,16 @@ CGDL_P = 1.0005e-11 * 0.95435
 MIM_DENSITY = 2.0e-15
 
 # Diode switch (tgate_n0p42_p0p84_l0p15_f1x1), hold capacitor and sampling
-# transistor (eight fingers W = 1 um, L = 8 um) of cells/dvcc/dvcc.spice
+# transistor (W = 2 um, L = 4 um, gate on HOLD) of cells/dvcc/dvcc.spice
 SWITCH_WN = 0.42e-6
 SWITCH_WP = 0.84e-6
 SWITCH_L = 0.15e-6
 SWITCH_VT = 0.9
-HOLD_SIDE_UM = 30
-SAMPLER_GATE_AREA = 8 * 1e-6 * 8e-6
+HOLD_SIDE_UM = 22.2
+SAMPLER_W_UM = 2
+SAMPLER_L_UM = 4
 VDD = 1.8
+SWITCH_DECK = ROOT / "tests" / "cases" / "sampler_switch.sp"
 
 
 @pytest.fixture(scope="module")
@@ -50,7 +53,7 @@ def bench(tmp_path_factory):
 def hold_capacitance():
     oxide = EPSILON_OX / TOX_N
     mim = MIM_DENSITY * (HOLD_SIDE_UM + 0.15) ** 2
-    return mim + 2 / 3 * oxide * SAMPLER_GATE_AREA
+    return mim + 2 / 3 * oxide * SAMPLER_W_UM * SAMPLER_L_UM * 1e-12
 
 
 def hand_hold_step(level):
@@ -79,9 +82,12 @@ def test_hold_step_matches_the_hand_calculation(bench):
     assert abs(math.log2(value / hand)) < 1
 
 
+# The bench reads the hold node before the edge, while it can still settle from
+# the release of RX 1 us earlier. Its step can then be a few uV smaller than
+# that of the switch alone.
 def test_hold_step_matches_the_switch_alone(bench, tmp_path):
     netlist = (ROOT / "build" / "spice" / "tgate_n0p42_p0p84_l0p15_f1x1.spice").read_text()
-    deck = (ROOT / "tests" / "cases" / "sampler_switch.sp").read_text().splitlines()
+    deck = SWITCH_DECK.read_text().splitlines()
     figures = run_deck(tmp_path, [
         deck[0],
         f".lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt",
@@ -90,3 +96,27 @@ def test_hold_step_matches_the_switch_alone(bench, tmp_path):
     ])
     print(f"hold step: switch alone {figures['hold_step_uv']:.1f} uV, bench {bench['z_hold_step_uv']:.1f} uV")
     assert figures["hold_step_uv"] == pytest.approx(bench["z_hold_step_uv"], rel=0.25)
+
+
+def test_schematic_and_switch_alone_have_the_sizes_of_the_hand_calculation():
+    schematic = NETLIST.read_text()
+    deck = SWITCH_DECK.read_text()
+    hold = rf"sky130_fd_pr__cap_mim_m3_1 w={HOLD_SIDE_UM:g} l={HOLD_SIDE_UM:g}$"
+    sampler = rf"sky130_fd_pr__nfet_01v8 w={SAMPLER_W_UM:g} l={SAMPLER_L_UM:g}$"
+    checks = {
+        "schematic hold capacitor": (schematic, rf"^xhold HOLD VSS {hold}"),
+        "schematic diode switch": (schematic, r"^xdiode ZI HOLD AZS AZSB VSS VDD tgate_n0p42_p0p84_l0p15_f1x1$"),
+        "schematic sampling transistor": (schematic, r"^xsample SM HOLD SS VSS ring_p_w0p5_6x4p5_fet_w2_l4$"),
+        "sampling transistor cell": (schematic, rf"^\.subckt ring_p_w0p5_6x4p5_fet_w2_l4 D G S B\nX1 D G S B {sampler}"),
+        "switch-alone hold capacitor": (deck, rf"^xhold hold 0 {hold}"),
+        "switch-alone sampling transistor": (deck, rf"^xsample drain hold source 0 {sampler}"),
+    }
+    for name, (text, pattern) in checks.items():
+        print(f"{name}: {pattern}")
+        assert re.search(pattern, text, re.MULTILINE), f"{name} does not match {pattern}"
+
+
+def test_switch_alone_samples_at_the_bench_level(bench):
+    level = float(re.search(r"^vlevel level 0 (\S+)$", SWITCH_DECK.read_text(), re.MULTILINE).group(1))
+    print(f"sampling level: switch alone {level:.4f} V, bench {bench['z_sample_level_v']:.4f} V")
+    assert level == pytest.approx(bench["z_sample_level_v"], abs=0.01)

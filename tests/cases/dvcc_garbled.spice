@@ -1,32 +1,19 @@
 * Ideal DVCC, cut off
 * Ideal sources model the cell for the bench tests only. They are never part of a signed-off block.
-.subckt dvcc Y1 Y2 XREF X XB Z INC AZ IBIAS VDD VSS
+.subckt dvcc_core Y1 Y2 XREF X XB ZI INC RX AZ AZB IBIAS VCP SD VDD VSS
 
-* load Y1
-cy1 Y1 VSS 12f
+* load Y1, tie it to Y2 through 10 kohm while AZ is asserted
 ry1 Y1 VSS 1meg
+btie Y1 Y2 i = v(Y1, Y2) / 10k / (1 + exp((v(VDD) / 2 - v(AZ)) / 0.005))
+bazb AZB VSS v = v(VDD) - v(AZ)
 
-* drive X: gain 1, 0.25/V square term, Q = 1 at 15.9 MHz
-bxin xin VSS v = 1.0 * v(Y1, Y2) + 0.25 * v(Y1, Y2) * v(Y1, Y2)
-rxq xin xq1 10k
-lxq xq1 xq2 100u
-cxq xq2 VSS 1p
-bxout xout VSS v = v(XREF) - 0.002 + v(xq2)
+* drive X: gain 1, 0.25/V square term, 2 mV below XREF, and sense its current
+bx xo VSS v = v(XREF) - 0.002 + 1.0 * v(Y1, Y2) + 0.25 * v(Y1, Y2) * v(Y1, Y2)
+vxsense xo X 0
 
-* give X 20 ohm at DC, 10 ohm at high frequency, and sense its current
-rxo1 xout xo1 10
-rxo2 xo1 xo2 10
-cxo xo1 xo2 10n
-vxsense xo2 X 0
-
-* drive XB: gain -1, the same square term and offset, Q = 2 at 31.8 MHz
-bxbin xbin VSS v = -1.0 * v(Y1, Y2) + 0.25 * v(Y1, Y2) * v(Y1, Y2)
-rxbq xbin xbq1 10k
-lxbq xbq1 xbq2 100u
-cxbq xbq2 VSS 0.25p
-bxbout xbout VSS v = v(XREF) - 0.002 + v(xbq2)
-rxbo xbout XB 10
+* drive XB: gain -1, the same square term and offset
+bxb XB VSS v = v(XREF) - 0.002 - 1.0 * v(Y1, Y2) + 0.25 * v(Y1, Y2) * v(Y1, Y2)
 
 * copy X to Z: 1.0 with a 4 % rectified term when INC is high, 0.9 with 10 % when low
-bz VSS Z i = (v(INC) > v(VDD) / 2)
+bz VSS ZI i = (v(INC) > v(VDD) / 2)
 + ? (1.0 * (i(vxsense) +

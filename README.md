@@ -12,10 +12,12 @@ Release 0.1 (tag `v0.1`) contains all six primitives (tap guard ring,
 common-centroid differential pair, ratioed mirror, two-PMOS active resistor,
 transmission gate and MiM capacitor array) and a sweep of 48 instances, signed
 off by `signoff run signoff/primitives.toml --release`. Its notes are in
-`doc/releases.rst`. The DVCC of release 0.2 exists as a schematic with its
-offset sampler (`cells/dvcc/dvcc.spice`), without a layout, and the synapse
-(release 0.3) is not built yet. What is still open is listed in
-`signoff/pending`.
+`doc/releases.rst`. The DVCC of release 0.2 exists as a schematic
+(`cells/dvcc/dvcc.spice`): X and XB take their gain from MiM capacitors that are
+reset while RX is asserted, class-AB outputs drive the synapse's resistor, Z
+copies the outputs' devices, and an offset sampler removes the Z error at zero
+input. Its layout is not built yet, and the synapse (release 0.3) is not built
+yet. What is still open is listed in `signoff/pending`.
 
 ## What you need
 
