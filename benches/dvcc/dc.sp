@@ -12,8 +12,10 @@ cx x 0 100f
 cxb xb 0 100f
 cz z 0 100f
 
-* the DVCC without its sampler, for the Z error that the sampler must remove
-xcore y1 y2 xref xc xbc zc inc rx az azbc ibiasc vcpc sdc vddc 0 dvcc_core
+* the DVCC without its sampler, for the Z error that the sampler must remove;
+* its feed for the sampler is tied to its supply, because a floating drain
+* there sent the operating point to gmin stepping
+xcore y1 y2 xref xc xbc zc inc rx az azbc ibiasc vcpc vddc vddc 0 dvcc_core
 xrc1 xc 0 xbc xref sky130_fd_pr__pfet_01v8 w=1 l=8
 xrc2 xc 0 xbc xref sky130_fd_pr__pfet_01v8 w=1 l=8
 cxc xc 0 100f
@@ -24,7 +26,7 @@ vbiasc brailc 0 {vdd}
 ibiasc brailc ibiasc {ibias}
 
 * mismatch flag: no mismatch row reads the ramps, so mismatch samples skip them
-bmismatch mismatch 0 v = {MC_MM_SWITCH}
+.csparam mismatch={MC_MM_SWITCH}
 
 * Sources.  RX falls at 0.5 us and AZ at 1.5 us, and the offsets are read
 * 1 us later.  From 2.5 us Y1 steps to 0.69 V and ramps to 1.11 V at
@@ -50,8 +52,7 @@ ibias brail ibias {ibias}
 .option method=gear
 
 .control
-op
-if v(mismatch) > 0.5
+if mismatch > 0.5
   tran 0.1u 2.6u 0 20n
 else
   tran 0.1u 42.6u 0 50n
@@ -82,7 +83,7 @@ echo "supply_ua = $&supply_ua"
 echo "x_step_mv = $&x_step_mv"
 echo "xb_step_mv = $&xb_step_mv"
 
-if v(mismatch) < 0.5
+if mismatch < 0.5
 
 * drift of X and XB over the first pass, both read with Y1 = Y2
 meas tran x_after avg v(x) from = 21.2u to = 21.3u
