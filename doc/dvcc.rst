@@ -289,8 +289,9 @@ Figures
 -------
 
 The figures below are from ``signoff run signoff/dvcc.toml`` on the schematic
-of the commit that added this core, at the 45 points and in 40 mismatch
-samples at tt. The run took 7.3 minutes and 53 CPU-minutes on 8 cores.
+of commit f8d3d4f, at the 45 points and in 40 mismatch samples at tt. The
+run on commit 8b002e4, whose benches are only cheaper, gave the same figures.
+The CI chapter gives the run's cost.
 
 .. list-table::
    :header-rows: 1
@@ -375,6 +376,13 @@ samples at tt. The run took 7.3 minutes and 53 CPU-minutes on 8 cores.
 The planted fault ``sampler_switch_closed`` (``tests/faults``), a diode switch
 stuck closed, fails the ``z_residual`` row, so signoff's faults check passes.
 
+The sampling bench's hold step at tt, 27 C, 1.8 V is -87.3 uV. The hand
+calculation of ``tests/test_dvcc_sampler.py`` (the switch's channel and
+overlap charges on the 1 pF hold capacitor and the sampling transistor's gate)
+gives -108.0 uV, and a run of the diode switch alone on the same hold
+capacitance (``tests/cases/sampler_switch.sp``) -92.3 uV, within 6% of the
+bench (pytest on the schematic of commit f8d3d4f).
+
 The Z copy and even-order rows miss at -40 C and 1.62 V only. The class-AB
 output's off side still carries about 1.3 uA at the peaks of the swing, and
 the copy source sees another drain voltage than the output source, so its
@@ -400,15 +408,15 @@ Area
 ----
 
 The DVCC's primitive cells and MiM capacitors sum to 5506 um2 of bounding
-boxes (``make dvcc`` on the commit that added this core, outlines read from
-``build/gds``). The MiM capacitors take 1891 um2: the hold capacitor and Cc
-505 um2 each, C1 and C2 with their dummy ring 510 um2, the class-AB capacitors
-205 um2 and the Miller capacitors 165 um2. The largest device cells are the
-two output sinks with their copies and cascodes (687 um2) and the three
-pfet bias and fold mirrors (448 um2). The aim is about 3800 um2, so that the
-layout, with its routing and ring, can meet the row of 5000 um2. Rows of
-single transistors that share one ring, and one nfet and one pfet mirror with
-several outputs for the bias, are what the layout will need to close the gap.
+boxes (``make dvcc`` on commit f8d3d4f, outlines read from ``build/gds``). The
+MiM capacitors take 1891 um2: the hold capacitor and Cc 505 um2 each, C1 and
+C2 with their dummy ring 510 um2, the class-AB capacitors 205 um2 and the
+Miller capacitors 165 um2. The largest device cells are the two output sinks
+with their copies and cascodes (687 um2) and the three pfet bias and fold
+mirrors (448 um2). The aim is about 3800 um2, so that the layout, with its
+routing and ring, can meet the row of 5000 um2. Rows of single transistors
+that share one ring, and one nfet and one pfet mirror with several outputs for
+the bias, are what the layout will need to close the gap.
 
 What is not met yet
 -------------------
