@@ -115,14 +115,15 @@ resistor's 1.1 uA to 2.5 uA with 0.22 V above X = 1.4 V at 1.62 V. The sinks
 (``mirror_n_w0p5_l1_r4x4_c``) are cascoded on VCN, so each sink and its copy
 share one drain level. The sink's fingers are as wide as the bias diode's,
 because with 1 um fingers the sink carried about 40% less current than its
-ratio at sf, -40 C, 1.62 V.
+ratio at sf, -40 C, 1.62 V (a run made while designing, not kept).
 
 Each amplifier is compensated by a Miller capacitor from X to T (210 fF for X,
 110 fF for XB, whose feedback factor is one half). A nulling resistor made of
 an nfet in triode ran from 27 kohm to 217 kohm over the corners and
 destabilised the hot corners, and a buffered Miller capacitor and cascode
-compensation both left a dip below -3 dB in X's response near 10 MHz, so the
-capacitor stands alone.
+compensation both left a dip below -3 dB in X's response near 10 MHz (AC
+runs of a plain-device copy of the core, made while designing and not kept),
+so the capacitor stands alone.
 
 Reset switches
 ^^^^^^^^^^^^^^
@@ -131,15 +132,15 @@ P is reset to XREF and G is shorted to XB through two pfets in series
 (``ring_n_w0p5_2p5x3p5_fet_w0p84_l0p15`` next to the node, then
 ``ring_n_w0p5_2p5x3_fet_w0p42_l0p15``), whose middle node is held at X (for P)
 or XREF (for G) once RX falls. No voltage then stands across the pfet on the
-floating node, so it does not leak. A transmission gate on G leaked about
-3 pA at fs, 125 C, 1.62 V through its nfets' gate-induced drain leakage, and on
+floating node, so it does not leak. A transmission gate on G leaked about 3 pA
+at fs, 125 C, 1.62 V through its nfets' gate-induced drain leakage, and on
 50 fF that moved XB by about 58 uV/us, which through the resistor is 3 nA of
-drift in Z. A
-single pfet on G, with XB up to 1.4 V on one side, leaked 1.25 nA at fs, 125 C,
-1.62 V. A half-size pfet on each floating node, driven by the other phase,
-takes back the charge that the opening switch leaves. The n-wells of all
-these pfets are on XREF. The class-AB nodes NG are reset by minimum
-transmission gates to IBIAS.
+drift in Z. A single pfet on G, with XB up to 1.4 V on one side, leaked about
+1.25 nA at the same point. Both figures come from the drift of XB in runs made
+while designing, not kept. A half-size pfet on each floating node, driven by
+the other phase, takes back the charge that the opening switch leaves. The
+n-wells of all these pfets are on XREF. The class-AB nodes NG are reset by
+minimum transmission gates to IBIAS.
 
 Z path
 ^^^^^^
@@ -384,14 +385,15 @@ capacitance (``tests/cases/sampler_switch.sp``) -92.3 uV, within 6% of the
 bench (pytest on the schematic of commit f8d3d4f).
 
 The Z copy and even-order rows miss at -40 C and 1.62 V only. The class-AB
-output's off side still carries about 1.3 uA at the peaks of the swing, and
-the copy source sees another drain voltage than the output source, so its
-error on that current does not cancel between the two half swings. In a run
-with the copy source's drain forced to X by an ideal source, the copy read
-0.995 to 1.000 and the even order at most 0.34% over the 45 points. A pfet
-cascode can do that only with its gate below VSS at -40 C, and with the gate
-held at 0.1 V or above the even order came back to about 1%. Both rows stand
-in ``signoff/pending`` with these figures.
+output's off side still carries about 1.3 uA at the peaks of the swing at
+sf, -40 C, 1.62 V, and the copy source sees another drain voltage than the
+output source, so its error on that current does not cancel between the two
+half swings. In static runs with the copy source's drain forced to X by an
+ideal source, the copy read 0.995 to 1.000 and the even order at most 0.34%
+over the 45 points. A pfet cascode can do that only with its gate below VSS at
+-40 C, and with the gate held at 0.1 V or above the even order came back to
+about 1%. These runs were made while designing and not kept. Both rows stand
+in ``signoff/pending`` with the figures above.
 
 The AC bench also prints figures for the synapse's designers. At tt, 27 C,
 1.8 V, XB is 0.79 of Y1 - Y2 at 10 MHz, and X - XB is 0.50 of 2(Y1 - Y2) and
