@@ -1,6 +1,7 @@
 """Command line for the synapse and DVCC figures."""
 
 import argparse
+import math
 import sys
 
 from . import figures, tones
@@ -73,9 +74,12 @@ def _vector_list(vectors):
 
 def _tone_list(text):
     try:
-        return tuple(float(word) for word in text.split(","))
+        frequencies = tuple(float(word) for word in text.split(","))
     except ValueError:
         raise argparse.ArgumentTypeError(f"{text!r} is not a list of frequencies in MHz") from None
+    if not all(math.isfinite(frequency) and frequency > 0 for frequency in frequencies):
+        raise argparse.ArgumentTypeError(f"{text!r} holds a frequency that is not a positive number")
+    return frequencies
 
 
 def _add_traces(parser):

@@ -220,16 +220,21 @@ def _check_window(time, start, frequency):
         raise MeasureError(f"the frequency must be positive, not {frequency!r}")
     if not numpy.isfinite(start):
         raise MeasureError(f"the window start must be a time, not {start!r}")
+    end = start + 1 / frequency
+    _check_span(time, start, end)
+    return end
+
+
+def _check_span(time, start, end):
+    """Check that time runs forwards and holds the window [start, end]."""
     if numpy.any(numpy.diff(time) < 0):
         raise MeasureError("time runs backwards in the run")
-    end = start + 1 / frequency
 
     # Allow rounding at the ends, because a deck stops on the window end it was given
-    slack = 1e-9 / frequency
+    slack = 1e-9 * (end - start)
     if start < time[0] - slack or end > time[-1] + slack:
         raise MeasureError(
-            f"{_window_name(start, frequency)} is not inside the run ({time[0]:g} s to {time[-1]:g} s)")
-    return end
+            f"window {start:g} s to {end:g} s is not inside the run ({time[0]:g} s to {time[-1]:g} s)")
 
 
 def _check_mode(mode):

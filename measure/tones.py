@@ -6,7 +6,7 @@ import math
 import numpy
 
 from .errors import MeasureError
-from .figures import _trace
+from .figures import _check_span, _trace
 
 # Tones of benches/dvcc/ac.sp, on a 0.5 MHz grid
 TONES_MHZ = (
@@ -116,14 +116,7 @@ def check_tones(frequencies, start, stop):
 def check_window(time, start, stop):
     if not (numpy.isfinite(start) and numpy.isfinite(stop)) or stop <= start:
         raise MeasureError(f"window {start:g} s to {stop:g} s is not a window of time")
-    if numpy.any(numpy.diff(time) < 0):
-        raise MeasureError("time runs backwards in the run")
-
-    # Allow rounding at the ends, because a deck stops on the window end it was given
-    slack = 1e-9 * (stop - start)
-    if start < time[0] - slack or stop > time[-1] + slack:
-        raise MeasureError(
-            f"window {start:g} s to {stop:g} s is not inside the run ({time[0]:g} s to {time[-1]:g} s)")
+    _check_span(time, start, stop)
 
 
 def check_sampling(time, start, stop, frequencies):

@@ -555,6 +555,10 @@ def broken_case(folder, name):
         return (*synthetic(folder), ["--tones-mhz", ",".join(listed)])
     if name == "garbled tone list":
         return (*synthetic(folder), ["--tones-mhz", "0.5,1,x"])
+    if name == "tone that is not a number":
+        return (*synthetic(folder), ["--tones-mhz", ",".join(f"{mhz:g}" for mhz in tones.TONES_MHZ) + ",nan"])
+    if name == "negative tone":
+        return (*synthetic(folder), ["--tones-mhz=" + ",".join(f"{mhz:g}" for mhz in (-0.5, *tones.TONES_MHZ[1:]))])
     if name == "Y1 without its 20 MHz tone":
         return (*synthetic(folder, drive=with_gains(flat(), {20: 0})), [])
     if name == "open resistor":
@@ -578,6 +582,8 @@ def broken_case(folder, name):
     ("tone off the grid", ["0.75 MHz holds 1.5 periods"]),
     ("tone list without 20 MHz", ["must include 20 MHz"]),
     ("garbled tone list", ["not a list of frequencies"]),
+    ("tone that is not a number", ["not a positive number"]),
+    ("negative tone", ["not a positive number"]),
     ("Y1 without its 20 MHz tone", ["v(y1) - v(y2) at 20 MHz", "no figure"]),
     ("open resistor", ["i(vxsense) at 1 MHz", "no figure"]),
     ("no test current", ["i(vtest) at 1 MHz", "no figure"]),
