@@ -37,6 +37,9 @@ cores 2 and 3.
      - 19.5 min
      - 38.7 min
 
+A clean clone of commit ad8368d, run the same way alone on cores 0 and 1,
+took 26.8 min and 50.6 CPU-minutes.
+
 The tests take about 350 s on two cores (428 tests, one process, most of it
 in Magic, in ngspice loading the PDK's models and in the DVCC bench tests'
 runs on behavioural cells). ``signoff run signoff/primitives.toml`` holds 80

@@ -228,8 +228,8 @@ def test_deck_tones_match_the_measurement():
     assert all((2 * value) % 1 == 0 for value in mhz)
 
 
-# Keep the sum of the tones near 8 mV, because 2 mV a tone (31 mV) lowered the
-# peaking of the schematic of commit a19c139 by 0.3 dB
+# Keep the sum of the tones near 8 mV, because 2 mV a tone (31 mV) raised the
+# X peaking of the schematic of commit e5e9fd8 from 0.33 dB to 0.49 dB at tt
 def test_tones_stay_small():
     level = re.search(r"^\.param tone=(\S+)m\b", DECK.read_text(), re.MULTILINE)
     assert level, "the deck gives no tone level in mV"

@@ -8,8 +8,9 @@ DVCC AC testbench
 .csparam save=2.4u stop=4.5u
 
 * Tones of 0.5 mV and a test current of 0.1 uA keep the DVCC small-signal. On
-* the schematic of commit a19c139, 2 mV a tone read 0.3 dB less peaking and
-* 1 uA read a 4 % higher X impedance.
+* the schematic of commit e5e9fd8 at tt, 27 C, 1.8 V (signoff sim with --at),
+* 2 mV a tone read 0.49 dB of X peaking against 0.33 dB and 8.45 fF on Y1
+* against 8.07 fF, and 1 uA read 3.263 kohm on X against 3.273 kohm.
 .param tone=0.5m tones=44 ramp=0.5u
 .param test_current=0.1u test_frequency=1meg
 
@@ -17,18 +18,19 @@ DVCC AC testbench
 .param y1_on=1 x_on=0
 .csparam fine=1n coarse=10n
 
-* Device under test with the synapse's resistor, 100 fF on X, XB and Z. The
-* pfet model's charges kink at Vds = 0, where the resistor sits, so its current
-* holds terms in |X - XB| that fall on every tone, and an AC analysis sees one
-* side of the kink only. On the schematic of commit a19c139, XB's gain at
-* 10 MHz read 5 % lower here than in an AC analysis.
+* Device under test with the synapse's resistor and 100 fF on X and XB; Z is
+* held by its source. The pfet model's charges kink at Vds = 0, where the
+* resistor sits, so its current holds terms in |X - XB| that fall on every
+* tone, and an AC analysis sees one side of the kink only. On the core that
+* this one replaced (schematic of commit a19c139), XB's gain at 10 MHz read
+* 5 % lower here than in an AC analysis. The present core has no AC analysis
+* to compare with, since its amplifier inputs have no DC path.
 xdvcc y1 y2 xref x xb z inc rx az ibias vdd 0 dvcc
 vxsense x xr 0
 xr1 xr 0 xb xref sky130_fd_pr__pfet_01v8 w=1 l=8
 xr2 xr 0 xb xref sky130_fd_pr__pfet_01v8 w=1 l=8
 cx x 0 100f
 cxb xb 0 100f
-cz z 0 100f
 
 * The amplifier inputs have no DC path once the reset ends, so every figure
 * comes from a transient run. RX and AZ are asserted at the operating point,

@@ -3,13 +3,13 @@ DVCC offset sampling testbench
 * set operating point
 .param vref=0.9 xref=1.2 vz=0.9 ibias=1u vaway=1.1
 
-* device under test with the synapse's resistor, 100 fF on X, XB and Z
+* device under test with the synapse's resistor and 100 fF on X and XB; Z is
+* held by its source
 xdvcc y1 y2 xref x xb z inc rx az ibias vdd 0 dvcc
 xr1 x 0 xb xref sky130_fd_pr__pfet_01v8 w=1 l=8
 xr2 x 0 xb xref sky130_fd_pr__pfet_01v8 w=1 l=8
 cx x 0 100f
 cxb xb 0 100f
-cz z 0 100f
 
 * Y1 driven through a switch like the synapse's, open while AZ is asserted
 xinput drive y1 azoff az 0 vdd ydrive

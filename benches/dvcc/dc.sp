@@ -3,14 +3,14 @@ DVCC DC testbench
 * set operating point
 .param vref=0.9 xref=1.2 vz=0.9 ibias=1u
 
-* device under test with the synapse's resistor, 100 fF on X, XB and Z
+* device under test with the synapse's resistor and 100 fF on X and XB; Z is
+* held by its source
 xdvcc y1 y2 xref x xb z inc rx az ibias vdd 0 dvcc
 vxsense x xr 0
 xr1 xr 0 xb xref sky130_fd_pr__pfet_01v8 w=1 l=8
 xr2 xr 0 xb xref sky130_fd_pr__pfet_01v8 w=1 l=8
 cx x 0 100f
 cxb xb 0 100f
-cz z 0 100f
 
 * the DVCC without its sampler, for the Z error that the sampler must remove;
 * its feed for the sampler is tied to its supply, because a floating drain
@@ -27,6 +27,9 @@ ibiasc brailc ibiasc {ibias}
 
 * mismatch flag: no mismatch row reads the ramps, so mismatch samples skip them
 .csparam mismatch={MC_MM_SWITCH}
+
+* the bias current comes from its own rail and counts in the supply
+.csparam ibias_ua={ibias * 1e6}
 
 * Sources.  RX falls at 0.5 us and AZ at 1.5 us, and the offsets are read
 * 1 us later.  From 2.5 us Y1 steps to 0.69 V and ramps to 1.11 V at
@@ -72,7 +75,7 @@ let x_offset_abs_mv = 1000 * abs(x_level - 1.2)
 let xcm_offset_mv = 1000 * ((x_level + xb_level) / 2 - 1.2)
 let z_zero_na = 1e9 * z_zero
 let z_zero_abs_na = abs(z_zero_na)
-let supply_ua = -1e6 * supply + 1
+let supply_ua = -1e6 * supply + ibias_ua
 let x_step_mv = 1000 * (x_released - x_reset)
 let xb_step_mv = 1000 * (xb_released - xb_reset)
 echo "x_offset_abs_mv = $&x_offset_abs_mv"
