@@ -131,16 +131,18 @@ Reset switches
 P is reset to XREF and G is shorted to XB through two pfets in series
 (``ring_n_w0p5_2p5x3p5_fet_w0p84_l0p15`` next to the node, then
 ``ring_n_w0p5_2p5x3_fet_w0p42_l0p15``), whose middle node is held at X (for P)
-or XREF (for G) once RX falls. No voltage then stands across the pfet on the
-floating node, so it does not leak. A transmission gate on G leaked about 3 pA
-at fs, 125 C, 1.62 V through its nfets' gate-induced drain leakage, and on
-50 fF that moved XB by about 58 uV/us, which through the resistor is 3 nA of
-drift in Z. A single pfet on G, with XB up to 1.4 V on one side, leaked about
-1.25 nA at the same point. Both figures come from the drift of XB in runs made
-while designing, not kept. A half-size pfet on each floating node, driven by
-the other phase, takes back the charge that the opening switch leaves. The
-n-wells of all these pfets are on XREF. The class-AB nodes NG are reset by
-minimum transmission gates to IBIAS.
+or XREF (for G) once RX falls. No voltage then stands across the channel of
+the pfet on the floating node, so the channel does not leak. A transmission
+gate on G leaked about 3 pA at fs, 125 C, 1.62 V through its nfets'
+gate-induced drain leakage, and on 50 fF that moved XB by about 58 uV/us,
+which through the resistor is 3 nA of drift in Z. A single pfet on G, with XB
+up to 1.4 V on one side, leaked about 1.25 nA at the same point. Both figures
+come from the drift of XB in runs made while designing, not kept. A half-size
+pfet on each floating node, driven by the other phase, takes back the charge
+that the opening switch leaves. The n-wells of all these pfets are on XREF.
+The diffusions on P of its reset pfet and its half-size pfet are therefore
+forward-biased while a positive input holds P above XREF. The class-AB nodes
+NG are reset by minimum transmission gates to IBIAS.
 
 Z path
 ^^^^^^
@@ -226,12 +228,38 @@ The synapse's sequencer must follow these rules.
    * - change of INC
      - a new reset (RX, then AZ) follows, because the two directions copy
        different devices
+   * - first reset after power-up
+     - RX is held for at least 2 us once VDD has reached its level, and AZ
+       falls at least 1 us after RX, because a reset of the shortest timing
+       above leaves X more than 1 mV from XREF, and with the primitives'
+       extracted netlists Z above 3 nA, at -40 C, 1.62 V
 
 The tie switch must bring Y1 from its last level back to Y2 while AZ is
 asserted. The sampling bench starts the second phase with the node that
 drives Y1 0.2 V away from Y2, and Y1 is back at Y2 within the bench's
 resolution of 0.1 uV when AZ falls, 2 us later, at every point and in every
 mismatch sample (the sign-off run of Figures).
+
+After power-up, the charge on Cc and every other node start anywhere. The
+first-reset rule comes from ``signoff sim`` of a copy of the sampling bench on
+the schematic of commit 769c70c, once with the reference netlists and once
+with the primitives' netlists from ``signoff extract
+signoff/primitives.toml``, at ss_cap_high and sf_cap_high, -40 C and
+fs_cap_low, 125 C, all at 1.62 V, with INC high. The copy raises every supply,
+reference and bias from 0 V in 20 us or 10 ns with RX and AZ asserted, or
+starts with the supplies at their levels and every node of the DVCC held at
+VSS or at VDD for the operating point. Its first reset holds RX for 1 us to
+8 us after the supply has reached its level, and AZ for 1 us longer. The copy
+was not kept.
+
+One reset of the shortest timing (RX 1 us, AZ 2 us) leaves X 1.75 mV from XREF
+at sf_cap_high, -40 C, 1.62 V, because Y1 is still settling through the tie
+switch when RX falls (1.4 mV above Y2 when the nodes start at VSS, from a
+measure added to the same deck). With the primitives' extracted netlists it
+leaves X 1.82 mV from XREF at that point and 9.8 nA in Z at ss_cap_high, -40 C,
+1.62 V. With RX held for 2 us and AZ for 3 us, X is at most 0.33 mV from XREF
+and Z carries at most 0.97 nA 1 us after AZ falls in every case, within 0.03 mV
+and 0.06 nA of what an 8 us reset leaves.
 
 Testbenches
 -----------
@@ -298,6 +326,33 @@ run on commit 8b002e4, whose benches are only cheaper, and the clean-clone CI
 run of commit ad8368d gave the same figures. The CI chapter gives the run's
 cost.
 
+The schematic places the primitives' reference netlists, which give no source
+or drain area. With the primitives' extracted netlists in the same benches,
+``x_peaking`` and ``xb_peaking`` fail their 2 dB limit (at ff_cap_low, -40 C,
+1.62 V and fs_cap_low, 27 C, 1.62 V among others), ``x_gain_min`` and
+``xb_gain_min`` fail at 125 C, and ``x_offset_systematic`` fails its 1 mV
+limit at 125 C when it is read with Y1 back at Y2 after a positive input. Read
+the same way, the Z output resistance fails at sf with low capacitance, 125 C,
+1.62 V.
+
+``signoff sim`` of the three benches at the 45 points on the schematic of
+commit 769c70c, with the netlists that ``signoff extract
+signoff/primitives.toml`` writes in place of the reference netlists, gives
+these worst figures. x_peaking reaches 4.53 dB and xb_peaking 3.86 dB, above
+2 dB at 33 and 14 points, from the junction capacitance on the amplifiers'
+internal nodes. x_gain_min falls to 0.953 and xb_gain_min to 0.954 at
+fs_cap_low, 125 C, 1.62 V, and both are below 0.97 at every 125 C point,
+because P droops through the diffusions of its reset pfet and half-size pfet.
+With the reference netlists of those two pfet cells, the same bench reads
+0.989 there. z_copy reads 0.870 to 1.146 and z_even_order 1.79% at -40 C,
+1.62 V, and z_output_resistance 10.05 Mohm at ss_cap_high, -40 C, 1.62 V, just
+above its limit. The bandwidth falls to 11.04 MHz, and the X output impedance
+rises to 5.71 kohm and the Y1 capacitance to 13.5 fF. The DC bench reads X at
+zero input 1 us after AZ falls (0.104 mV at worst) and the Z output resistance
+with Y1 at Y2, so it does not see the offset and Z output resistance failures
+above (32.2 Mohm at sf with low capacitance, 125 C, 1.62 V, in a run at that
+point with a corner added to a copy of the configuration).
+
 .. list-table::
    :header-rows: 1
 
@@ -307,15 +362,18 @@ cost.
      - Point
    * - ``x_gain_min``, ``x_gain_max``
      - 0.97 to 1.03
-     - 0.9908 to 0.9956, met
+     - 0.9908 to 0.9956, met on the reference netlists, failing with the
+       extracted primitives
      - fs_cap_low, 125 C, 1.62 V and sf_cap_high, 27 C, 1.62 V
    * - ``xb_gain_min``, ``xb_gain_max``
      - 0.97 to 1.03
-     - 0.9897 to 1.0076, met
+     - 0.9897 to 1.0076, met on the reference netlists, failing with the
+       extracted primitives
      - ff_cap_low, -40 C, 1.98 V and sf_cap_high, 125 C, 1.62 V
    * - ``x_offset_systematic``
      - at most 1 mV
-     - 0.124 mV, met
+     - 0.124 mV, met on the reference netlists, failing with the extracted
+       primitives
      - ff_cap_low, 125 C, 1.98 V
    * - ``x_bandwidth``
      - at least 10 MHz
@@ -323,11 +381,13 @@ cost.
      - ss_cap_high, 125 C, 1.98 V
    * - ``x_peaking``
      - at most 2 dB
-     - 1.59 dB, met
+     - 1.59 dB, met on the reference netlists, failing with the extracted
+       primitives
      - ff_cap_low, -40 C, 1.62 V
    * - ``xb_peaking``
      - at most 2 dB
-     - 0.08 dB, met (stretch 1 dB met)
+     - 0.08 dB, met on the reference netlists, failing with the extracted
+       primitives (stretch 1 dB met on the reference netlists)
      - ff_cap_low, -40 C, 1.62 V
    * - ``x_output_impedance``
      - at most 10 kohm
@@ -427,9 +487,11 @@ the bias, are what the layout will need to close the gap.
 What is not met yet
 -------------------
 
-The Z copy and even-order rows miss at -40 C and 1.62 V, and the cell sum
-is above its aim (see above). The layout is not built, so the ``area`` row and
-every row on the extracted netlist wait for it. The DC bench reads the Z
+The Z copy and even-order rows miss at -40 C and 1.62 V, and the cell sum is
+above its aim (see above). The gain, peaking, X offset and Z output resistance
+rows fail once the primitives' extracted netlists stand in for their reference
+netlists (see Figures). The layout is not built, so the ``area`` row and every
+row on the DVCC's extracted netlist wait for it. The DC bench reads the Z
 error from a second instance of ``dvcc_core``, which the layout must also
 provide when the rows move to the extracted netlist.
 

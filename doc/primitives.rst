@@ -31,6 +31,10 @@ build (``make``) checks every instance of ``primitives/sweep.tcl`` first, names
 each cell after its parameters, and writes nothing for an instance whose
 parameters fail. Its error names the instance and the parameter.
 
+The reference netlist gives each device its W and L only, with no source or
+drain area, so it carries no junction capacitance or junction current.
+Simulate the extracted netlist where those matter.
+
 Common-centroid differential pair (``ccpair``)
 ----------------------------------------------
 

@@ -57,9 +57,9 @@ xtie Y1 AZB Y2 Y2 ring_n_w0p5_2p5x5p5_fet_w3_l0p15
 
 * X: follower of P, which Cc couples to Y1 and RX resets to XREF.  The
 * reset is two pfets in series whose middle node follows X once RX falls, so
-* that no voltage stands across the pfet on P and it does not leak at 125 C.
-* The half-size pfet on P takes back the charge that the opening switch
-* leaves on it.
+* that no voltage stands across the channel of the pfet on P.  The half-size
+* pfet on P takes back the charge that the opening switch leaves.  Both have
+* diffusions on P in an n-well on XREF, forward-biased while P is above XREF.
 xcc P Y1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xresetp P RXB MP XREF ring_n_w0p5_2p5x3p5_fet_w0p84_l0p15
 xresetpx MP RXB XREF XREF ring_n_w0p5_2p5x3_fet_w0p42_l0p15
