@@ -421,8 +421,8 @@ block is built.
      - ``z_residual`` at the 45 points. The case with mismatch at
        ``ss_cap_high``, -40 C, 1.62 V is not run yet.
    * - 45
-     - Gain, peaking, offset and Z resistance rows fail with extracted
-       primitives, and the first reset after power-up had no rule.
+     - Gain, peaking and offset rows fail with extracted primitives, and
+       the first reset after power-up had no rule.
      - Serious
      - Chapter and pending rows name them. First reset: RX 2 us, AZ 3 us.
      - ``signoff sim``, commit 769c70c

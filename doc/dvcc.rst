@@ -329,11 +329,10 @@ cost.
 The schematic places the primitives' reference netlists, which give no source
 or drain area. With the primitives' extracted netlists in the same benches,
 ``x_peaking`` and ``xb_peaking`` fail their 2 dB limit (at ff_cap_low, -40 C,
-1.62 V and fs_cap_low, 27 C, 1.62 V among others), ``x_gain_min`` and
-``xb_gain_min`` fail at 125 C, and ``x_offset_systematic`` fails its 1 mV
-limit at 125 C when it is read with Y1 back at Y2 after a positive input. Read
-the same way, the Z output resistance fails at sf with low capacitance, 125 C,
-1.62 V.
+1.62 V and fs_cap_low, 27 C, 1.62 V among others), and ``x_gain_min`` and
+``xb_gain_min`` fail at 125 C. ``x_offset_systematic`` fails its 1 mV limit at
+125 C when it is read with Y1 back at Y2 after a positive input, which no
+bench of the DVCC does, and Z then carries tens of nA at zero input.
 
 ``signoff sim`` of the three benches at the 45 points on the schematic of
 commit 769c70c, with the netlists that ``signoff extract
@@ -348,10 +347,22 @@ With the reference netlists of those two pfet cells, the same bench reads
 1.62 V, and z_output_resistance 10.05 Mohm at ss_cap_high, -40 C, 1.62 V, just
 above its limit. The bandwidth falls to 11.04 MHz, and the X output impedance
 rises to 5.71 kohm and the Y1 capacitance to 13.5 fF. The DC bench reads X at
-zero input 1 us after AZ falls (0.104 mV at worst) and the Z output resistance
-with Y1 at Y2, so it does not see the offset and Z output resistance failures
-above (32.2 Mohm at sf with low capacitance, 125 C, 1.62 V, in a run at that
-point with a corner added to a copy of the configuration).
+zero input 1 us after AZ falls, 0.104 mV at worst.
+
+The positive-input case comes from ``signoff sim`` of a copy of the sampling
+bench with INC low, on the same two sets of netlists, at ff_cap_low,
+fs_cap_low and sf with low capacitance and resistance (a corner added to a
+copy of the configuration), all at 125 C, 1.62 V. It resets with RX 1 us and
+AZ 2 us, steps Y1 to -0.2 V and up to +0.2 V in 50 mV steps of 500 ns, holds
+it at zero, +0.2 V and -0.2 V for 1.2 us each and returns it to Y2. With the
+extracted primitives, X is then 3.09 mV to 3.36 mV from XREF 10 us after AZ
+falls (0.27 mV to 0.31 mV with the reference netlists), and Z carries 18 nA to
+32 nA at zero input. Z stepped to 0.7 V, 0.9 V and 1.1 V for 400 ns each in
+the zero hold reads 18.3 Mohm to 32.5 Mohm (108 Mohm to 129 Mohm with the
+reference netlists), though Z drifts while it is read. The DC bench, which
+reads the Z output resistance with Y1 at Y2, gives 32.2 Mohm at sf with low
+capacitance, 125 C, 1.62 V with the extracted primitives. The copy was not
+kept.
 
 .. list-table::
    :header-rows: 1
@@ -488,12 +499,12 @@ What is not met yet
 -------------------
 
 The Z copy and even-order rows miss at -40 C and 1.62 V, and the cell sum is
-above its aim (see above). The gain, peaking, X offset and Z output resistance
-rows fail once the primitives' extracted netlists stand in for their reference
-netlists (see Figures). The layout is not built, so the ``area`` row and every
-row on the DVCC's extracted netlist wait for it. The DC bench reads the Z
-error from a second instance of ``dvcc_core``, which the layout must also
-provide when the rows move to the extracted netlist.
+above its aim (see above). The gain, peaking and X offset rows fail once the
+primitives' extracted netlists stand in for their reference netlists (see
+Figures). The layout is not built, so the ``area`` row and every row on the
+DVCC's extracted netlist wait for it. The DC bench reads the Z error from a
+second instance of ``dvcc_core``, which the layout must also provide when the
+rows move to the extracted netlist.
 
 Sizing the active resistor
 --------------------------
